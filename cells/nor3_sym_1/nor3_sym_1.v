@@ -1,0 +1,10 @@
+// nor3_sym_1
+`timescale 1ns/10ps
+`celldefine
+module nor3_sym_1 (Y, A, B, C);
+  output Y;
+  input A, B, C;
+
+  nor (Y, A, B, C);
+endmodule
+`endcelldefine

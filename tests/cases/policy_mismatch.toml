@@ -1,0 +1,8 @@
+cell = "nand3_mismatch"
+counterpart = "sg13g2_nand3_1"
+network = "nand"
+inputs = 3
+policy = "equal_delay"
+kn_over_kp = 5.196
+kept = "nmos"
+kept_width_um = 0.74
