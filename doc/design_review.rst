@@ -1,0 +1,222 @@
+Design review
+=============
+
+The plan was reviewed before any design work. Each finding below gives the case that failed, its severity, the fix that went into the plan and the locked specification, and the test or run that covers it. Where the covering part is not built yet, the table names the line of the order of work that adds it, and signoff/pending holds a row for that part.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 22 6 22 25
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The sizing-policy rows could not pass at both corners.
+     - The fitted ratio is 2.12 at typical and 1.89 at slow. nand3_sym_1 sized to policy at typical missed the 5 % limit by 11.4 % at slow.
+     - high
+     - The policy uses the typical ratio and binds at the typical corner only. The slow corner's K_N/K_P is reported without a limit.
+     - The ratio bench writes both corners (tests/test_ratio.py, ``make ratio``: r = 2.144 typical, 1.907 slow). The sizing_policy rows are locked to the typical corner. The sizing deck's tests come with line 4 (pending: plan:deck:sizing).
+   * - 2
+     - The hardening pair list was incomplete.
+     - An adjacent opposite-type pair flipped a ring at 4.6 fC, and S1 with M3 of a flip-flop flipped at 15 to 36 fC while its pairs were 2.1 um apart.
+     - high
+     - Three kinds of sensitive pair, and a pair study that injects every pair of storage diffusions.
+     - Hardening deck cases for each kind (line 5), the pair_spacing rows (lines 7 and 9), the pair study (line 11). Pending: plan:deck:hardening, plan:study:pair-qcrit.
+   * - 3
+     - Writing the slave straight from the master ring overwrote the master.
+     - Equal rings joined by 0.3/0.3 um transmission gates lost the master's value in 6 of 6 sizings.
+     - medium
+     - The slave is written through clocked inverters or buffers, or the master ring is at least 1.5 times as strong. The transfer is checked in both states at both corners.
+     - A transfer bench for every flip-flop and signoff's logic check (line 9). Pending: plan:bench:transfer_dice_dff_1.
+   * - 4
+     - The block flow never loaded our Liberty.
+     - The platform builds LIB_FILES from ADDITIONAL_TYP_LIBS, so ADDITIONAL_LIBS left our cells undefined.
+     - medium
+     - Our Liberty goes into ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS.
+     - The block build and signoff's routed check (line 10). Pending: clerva:routed:run, plan:block:ours.
+   * - 5
+     - Characterisation and the whole CI run missed their time budgets.
+     - About 6,840 transients per corner with unseeded 12-step bisection, about 106 CPU-minutes.
+     - high
+     - Seeded bisection, 3 ns windows, budgets in CPU-minutes, study tables from signoff's values.
+     - .ci/run prints the wall and CPU time of every stage (README, Run times). The characteriser's run count and CPU time come with line 6 (pending: plan:char:characteriser).
+   * - 6
+     - A deck run as a bench turned findings into errors.
+     - A deck that exits 1 on findings voids the bench run, so planted faults are never caught.
+     - medium
+     - A bench mode (``-rd bench=1``) prints figures and exits 0, and exits 2 only when it cannot run.
+     - The two planted faults in signoff's faults check and a deck test of each exit code (lines 4 and 9). Pending: plan:fault:wn-nand3_sym_1, plan:fault:pair-spacing-dice_dff_1.
+   * - 7
+     - The netlist decks stopped on the kit's library.
+     - DANTENNA and DPANTENNA devices in sg13g2_antennanp made the decks exit 2, so ``make`` failed.
+     - medium
+     - Device classes that are not analysed are listed in the rule file and reported per cell. A class in no list is still exit 2.
+     - Deck tests on sg13g2_antennanp, sg13g2_fill_1 and a netlist with a made-up device class (lines 4 and 5). Pending: plan:deck:sizing, plan:deck:hardening.
+   * - 8
+     - The single-node critical-charge search never converged on a DICE cell.
+     - No single node flipped at 500 fC, so each search ran to the top and reported 500 fC.
+     - medium
+     - The spec figure is one 100 fC run per node, state and clock level. Pair searches run in ``make study`` and report "no flip up to 500 fC".
+     - The single_node_flips rows and a bench test with a node that does not flip (line 8). Pending: clerva:spec:single_node_flips_dice_latch_1.
+   * - 9
+     - Two block builds did not fit the block budget.
+     - Our block and its kit twin take about 9 minutes in series on 8 cores.
+     - medium
+     - CI builds only our block, and ``make block-compare`` builds the twin.
+     - CI's stage times and the block report (line 10). Pending: plan:block:ours, plan:block:kit-twin.
+   * - 10
+     - The symmetric gates were claimed smaller than the kit's.
+     - Three parallel PMOS need 1.83 um of contacted Activ, so nand3_sym_1 takes 5 sites like sg13g2_nand3_1.
+     - medium
+     - The claim is equal area with less gate width on each input.
+     - This issue: both gates are 5 sites (9.072 um², signoff's area figure), against 5 for the kit counterparts, with 1.27 um of gate on each input of nand3_sym_1 against 1.86 um (README, Results). The datasheet comparison comes with line 6.
+   * - 11
+     - nand3_nm_1 could not keep the kit's drive in one finger.
+     - W_N of about 1.28 um does not fit the row's 1.04 um of NMOS.
+     - medium
+     - Two fingers per series NMOS and about 6 sites.
+     - The sizing deck's finger merge test (line 4) and the cell's datasheet (line 12). Pending: plan:cell:nand3_nm_1.
+   * - 12
+     - Several issues held about two issues' work.
+     - The first issue held the builder, the LEF writer, two clean cells, the ratio bench, CI and the sign-off set-up.
+     - medium
+     - Seventeen lines of about three hours, and per-cell make targets.
+     - The issues themselves. ``make gds CELL=nand3_sym_1`` builds one cell (tests/test_builder.py).
+   * - 13
+     - The plan expected the square-law fit to land near the on-current ratio.
+     - The fit gives r = 2.12 at typical while the on-current ratio is 1.89.
+     - low
+     - The ratio bench reports both figures, and nothing holds one to the other.
+     - tests/test_ratio.py compares the fitted K with a hand calculation from the same curve (within 10 %). ``make ratio`` gives r = 2.144 and an on-current ratio of 1.895 at typical.
+
+The review also found that the row template holds on all 84 kit cells and that no single storage node of a schematic DICE flip-flop flipped at 100 fC. Neither needed a fix.
+
+Second review
+-------------
+
+A second reading of the plan raised three cases. The parts they concern are not built yet, so each case was tried on a schematic DICE master-slave flip-flop in ngspice (benches/review/, ``python -m benches.review.probe``: 432 runs, 8 min 17 s wall and 1,970 s of CPU on 8 cores, at both corners). The flip-flop has a master ring written through transmission gates, a slave written through clocked inverters, and one local CLK_B and CLK_BB inverter pair, sized as a kit _1 inverter. Its widths are listed in benches/review/dice_dff.sp. Every case held, and the rules that answer them are in doc/plan_amendments.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 27 6 20 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - One strike on a local clock node writes the whole DICE cell.
+     - With CLK high, Q = 0 and D = 1, 100 fC on CLK_B (at 0, lifted) or on CLK_BB (at 1, pulled down) flipped the master and then Q, in both stored states at both corners. With CLK low the same strikes opened the slave, which took the master's new value, so Q flipped there too. The storage-node checks count none of this.
+     - high
+     - Every write, transfer and reset path has two series switches driven by two separate local chains at least 3.00 um apart. With that change, no strike on any of the four clock nodes flipped the master or Q (largest disturbance on Q 17 mV).
+     - The control_node_flips and control_spacing rows of every DICE cell in signoff/clerva.toml, pending until the cells exist. The probe did not strike the inner node between two series switches, so the qcrit bench must, and that is pending too (plan:review2:inner-node-strike).
+   * - 2
+     - The hardening deck passes a flip-flop whose master is a plain latch.
+     - The ring search finds the DICE slave of a supplier's flip-flop and measures its pairs, and nothing in the plan looks at the plain master, which one strike flips. This case was worked by reading the deck's steps, with no simulation.
+     - high
+     - The deck finds every storage loop in the netlist. A loop that is not one recognised DICE ring is a finding, and so is a cell with storage but no ring.
+     - The unhardened_loops row of every DICE cell in signoff/clerva.toml, and deck tests on a DICE, a mixed and a plain flip-flop netlist (order of work line 5). Pending until the hardening deck exists.
+   * - 3
+     - Liberty has no minimum pulse width.
+     - The least CLK high pulse that writes the slave was 100 ps at typical and 158 ps at slow (18.6 ps slew), and the least CLK low pulse that writes the master was 113 ps and 169 ps. A shorter pulse left every node cleanly at its old value, so the lost write is silent. With the two-chain fix the widths grow to 173 to 289 ps. The kit's sg13g2_dfrbpq_1 states 93 and 131 ps at typical.
+     - medium
+     - The characteriser measures the least CLK high, CLK low and RESET_B low widths by the same fixed-count bisection and writes them to Liberty as min_pulse_width, which signoff's arcs check then simulates.
+     - Pending: plan:char:min-pulse-width, with the sequential characteriser (order of work line 8).
+
+Review of the changes
+---------------------
+
+The rules that answer the second review change the plan, so the changed plan (doc/plan_amendments.rst) went to a design review of its own. The reviewer had only the plan, the second review's cases and the changed plan. It worked cases by ngspice runs on toy cells of its own sizing (marked sim), by a script over the kit's CDL and its own case netlists (netlist), or by reasoning alone. The fixes below are in doc/plan_amendments.rst as it now stands. None of the parts exists yet, so each fault is covered by a test or row that comes with its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 25 6 20 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The loop rule's edge could be read three ways, and each reading got a required case wrong (netlist).
+     - Counting only devices on B found no loop in any of the kit's 16 sequential cells and passed a clock-gated plain master. Counting every channel-connected device flagged good DICE cells. Walking series stacks missed a transmission-gate latch.
+     - high
+     - Loops are found on channel-connected stages at each constant level of the local clock and reset nets, with off devices removed and data-driven stages left out.
+     - The deck's loop tests (order of work line 5), pending as plan:deck:hardening. The reviewer's prototype of this fix was not finished, so the rule is untested until then.
+   * - 2
+     - The three named loop tests could not tell a good deck from a bad one (netlist).
+     - The device-only reading gave the expected 2, 1 and 0 loops on static test netlists while finding nothing in the kit.
+     - medium
+     - Ten test netlists, including a clock-gated master, a transmission-gate transfer, dice_latch_1 and the kit's sg13g2_dfrbpq_1 (two loops).
+     - The deck's loop tests (line 5).
+   * - 3
+     - Leaving out loops through a port hid a plain slave (netlist).
+     - A DICE master with a plain slave storing on the Q port gave no unhardened loop.
+     - medium
+     - Loops through a port count.
+     - The Q-port test netlist (line 5).
+   * - 4
+     - A C-element output stage with a keeper failed its own rule (netlist and reasoning).
+     - The keeper loop Y and K of a permitted C-element stage counted as unhardened.
+     - medium
+     - A loop whose every stage is also driven by devices gated by one ring's nodes is reported as an output keeper, not a finding.
+     - The C-element test netlist (line 5).
+   * - 5
+     - The node between two series transfer switches escaped the pair-spacing check (sim).
+     - In a toy flip-flop at CLK high, striking that node with M3 flipped the cell at 37.5 fC per node, close to the 35.9 fC of the listed pair S1 with M3, while the deck would not measure its diffusion.
+     - medium
+     - Node groups include nets joined to a storage node through a switch that conducts while the node holds.
+     - The hardening deck's cases (line 5) and the pair study (line 11). The qcrit bench also strikes this node (pending: plan:review2:inner-node-strike).
+   * - 6
+     - The two chains were undefined, and a shared upstream node passed the deck but flipped the cell (sim and reasoning).
+     - A toy latch with both chains fed from one node C0 flipped at 100 fC on C0, in both states at typical, while C0 belonged to neither chain.
+     - medium
+     - A chain is the fan-out tree from the port to the switch gates, the two trees share only the port, each path takes one switch from each tree, and a violation gives a spacing of 0.
+     - The control_spacing rows and the planted fault with both switches on one chain (pending: plan:fault:one-chain-path-dice_dff_1).
+   * - 7
+     - The bench could not find the clock and reset nets (reasoning).
+     - Only storage nodes were to be labelled, so chain nets have no sure name after extraction.
+     - low
+     - Every local clock and reset net is labelled, and a bench exits 2 on a missing net.
+     - The qcrit bench's test of a missing net (line 8).
+   * - 8
+     - Some states could not be set up as written (reasoning).
+     - dice_latch_1 is transparent at CLK high, and dice_sdff_1 with SCE = 1 ignores D.
+     - low
+     - Strikes are made at each level where a latch of the cell holds, with the selected data input opposite.
+     - The control_node_flips rows (lines 8, 9 and 14).
+   * - 9
+     - One pulse width per corner ignored the clock slew (sim and the kit's Liberty).
+     - A toy latch needed 124 ps at a 0.0186 ns slew and 519 ps at 2.5 ns, where the pulse no longer reaches full swing. The kit's tables follow slew / 0.6 at the slow slews, past the 2 ns top of the search.
+     - medium
+     - Widths over the four constraint slews, a search up to 5 ns, and the full-swing ramp time as a floor.
+     - plan:char:min-pulse-width, and plan:review2:mpw-floor-vs-arcs for the case where the floor sets the width.
+   * - 10
+     - The pulse conditions were undefined (reasoning and the kit's Liberty).
+     - A CLK low pulse writes no ring of dice_latch_1, RESET_B had no CLK level or D, and a pulse that writes the value already held passes at any width.
+     - medium
+     - A table of pulses and conditions, each writing the opposite value in both directions.
+     - plan:char:min-pulse-width (line 8).
+   * - 11
+     - The characterisation budget is likely to break (sim and arithmetic).
+     - A second chain made toy DICE transients 20 to 31 % slower, which puts characterisation at 41 to 50 CPU-minutes against 40, before any pulse-width runs.
+     - medium
+     - New budget lines for the pulse-width and control-node runs, and the estimate on the pending list.
+     - CI's stage times once the characteriser runs (pending: plan:budget:characterisation).
+   * - 12
+     - The new checks had no planted faults or limit cases (reasoning).
+     - unhardened_loops had no judged row in the changed plan, and nothing planted a bad chain.
+     - low
+     - Three rows per DICE cell in signoff/clerva.toml, three planted faults on dice_dff_1, and chain cases one grid step either side of 3.00 um.
+     - The rows are in signoff/clerva.toml now and open in signoff/pending. The faults are pending as plan:fault:one-chain-path-dice_dff_1, plan:fault:chain-spacing-dice_dff_1 and plan:fault:plain-master-dice_dff_1.
+
+These held in the reviewer's cases. The two-chain rule stopped every clock-node flip of a toy latch and of a toy flip-flop at both corners, where one chain flipped in most cases. One of the two stored states held even with one chain, so both states are needed. rise_constraint and fall_constraint on the clock pin match the kit's min_pulse_width tables. The loop search took 0.17 s of CPU over all 84 kit cells.

@@ -61,6 +61,8 @@ The gates take the same area as the kit's and carry less gate width on each inpu
 
 Sign-off state: drc, lvs, pex, lef, original, abutment, logic, rebuilt and lock pass for both cells. The routed, liberty, arcs and spec checks are open, each with its reason in signoff/pending.
 
+The schematic probes of the second review run apart from CI, because they take about 33 CPU-minutes (`.venv/bin/python -m benches.review.probe`, results in build/review/review.json). doc/design_review.rst gives their figures.
+
 Run times are in the section below, with the run that made them.
 
 ### Run times
@@ -77,8 +79,8 @@ requirements.txt holds the Python packages that the project imports (klayout, nu
 |---|---|
 | cells/ | one folder per cell: schematic, layout script, policy, Verilog, LEF |
 | layout/ | the klayout.db cell builder, the kit rule reader and the LEF writer |
-| benches/ | ngspice benches, starting with the conductance-ratio bench |
+| benches/ | ngspice benches: the conductance-ratio bench, and benches/review/ with the schematic probes of the second review |
 | decks/rules/ | rule files of the checking decks, starting with the row template |
 | signoff/ | clerva.toml, the locked clerva.limits.toml and the list of open items |
-| doc/ | the design review table |
+| doc/ | the design review table (design_review.rst) and the changes to the plan that followed it (plan_amendments.rst) |
 | tests/ | pytest suites, tests/cases/ for inputs written here and tests/fixtures/ for inputs taken from elsewhere |
