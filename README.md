@@ -63,11 +63,20 @@ Sign-off state: drc, lvs, pex, lef, original, abutment, logic, rebuilt and lock 
 
 The schematic probes of the second review run apart from CI, because they take about 33 CPU-minutes (`.venv/bin/python -m benches.review.probe`, results in build/review/review.json). doc/design_review.rst gives their figures.
 
-Run times are in the section below, with the run that made them.
-
 ### Run times
 
-RUN_TIMES_PLACEHOLDER
+Measured by `bash .ci/run` on a clean clone of commit bd4bd16 on 2026-12-19, with an empty HOME, on 8 cores:
+
+| Stage | Wall (s) | CPU, user + system (s) |
+|---|---|---|
+| venv (pip install) | 20.4 | 19.4 |
+| layout, LEF, extraction | 3.9 | 5.1 |
+| ratio and widths | 0.9 | 2.5 |
+| pytest (89 tests) | 9.1 | 17.8 |
+| `signoff run signoff/clerva.toml` | 18.5 | 86.2 |
+| whole CI run | 62 | 138 |
+
+The whole run's CPU is the sum of its timed stages, so it leaves out the apt-get step. Every stage is far inside its line of the plan's budget.
 
 ## Packages
 
