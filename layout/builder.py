@@ -258,6 +258,19 @@ class Cell:
     def via1(self, x, y):
         self.square(layers.VIA1, x, y, rule("V1_a"))
 
+    def strap(self, stack, net, y):
+        """Metal1 from every contact column of `net` in `stack` to height `y`."""
+        for name, x, rows in stack.contacts:
+            if name == net:
+                x1, y1, x2, y2 = self.column_pad(x, rows)
+                self.metal1(x1, min(y1, y), x2, max(y2, y))
+
+    def rail_straps(self, *stacks):
+        """Tie every VSS and VDD contact column into its rail."""
+        for stack in stacks:
+            self.strap(stack, "VSS", 0)
+            self.strap(stack, "VDD", self.template["rails"]["vdd"][0])
+
     def pin(self, net, x1, y1, x2, y2, label_at=None):
         """Metal1 pin shape; the label sits on the track point it serves."""
         self.metal1(x1, y1, x2, y2)

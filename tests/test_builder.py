@@ -97,3 +97,20 @@ def test_cells_build_on_sites(cell, tmp_path):
     assert round(drawn.width / row_rules()["site"]["width"], 6) == drawn.sites
     assert path.stat().st_size > 0
     assert box.height() > 3.78
+
+
+def test_rail_straps_reach_both_rails():
+    cell = Cell("strap_case", 5)
+    pitch = cell.contacted_pitch()
+    gates = [1.0, snap(1.0 + pitch)]
+    nmos = cell.stack("nmos", gates, ["VSS", "Y", "VSS"], y=0.7, width=0.74)
+    pmos = cell.stack("pmos", gates, ["Y", "VDD", "Y"], y=2.75, width=0.53)
+    cell.rail_straps(nmos, pmos)
+    metal = region(cell, layers.METAL1)
+    rails = [polygon for polygon in metal.each() if polygon.bbox().width() == round(cell.width * 1000)]
+    vss = next(polygon for polygon in rails if polygon.bbox().bottom < 0)
+    vdd = next(polygon for polygon in rails if polygon.bbox().top > 3780)
+    for net, x, rows in nmos.contacts:
+        assert vss.inside(db.Point(round(x * 1000), round(rows[0] * 1000))) == (net == "VSS")
+    for net, x, rows in pmos.contacts:
+        assert vdd.inside(db.Point(round(x * 1000), round(rows[0] * 1000))) == (net == "VDD")

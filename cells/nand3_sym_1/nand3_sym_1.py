@@ -32,26 +32,13 @@ def build():
     for net, track, gate in zip(("C", "B", "A"), (1, 2, 3), gates):
         cell.input_pin(net, track, gate)
 
-    # VSS strap from the stack's left contacts into the rail
-    rail_vss = cell.template["rails"]["vss"][1]
-    rail_vdd = cell.template["rails"]["vdd"][0]
-    net, x, rows = nmos.contacts[0]
-    x1, _, x2, y2 = cell.column_pad(x, rows)
-    cell.metal1(x1, 0, x2, y2)
-
-    # VDD straps up into the rail
-    for net, x, rows in pmos.contacts:
-        if net == "VDD":
-            x1, y1, x2, _ = cell.column_pad(x, rows)
-            cell.metal1(x1, y1, x2, rail_vdd)
+    # supply straps into the rails
+    cell.rail_straps(nmos, pmos)
 
     # output bar under the pull-up, strap down the right side
     bar_bottom, bar_top = 2.415, 2.625
     strap_left, strap_right = 1.815, 2.025
-    for net, x, rows in pmos.contacts:
-        if net == "Y":
-            x1, _, x2, y2 = cell.column_pad(x, rows)
-            cell.metal1(x1, bar_bottom, x2, y2)
+    cell.strap(pmos, "Y", bar_bottom)
     pull_up_left = min(x for net, x, rows in pmos.contacts if net == "Y")
     cell.metal1(snap(pull_up_left - rule("Cnt_a") / 2), bar_bottom, strap_right, bar_top)
     net, x, rows = nmos.contacts[-1]

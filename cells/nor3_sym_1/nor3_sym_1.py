@@ -39,25 +39,13 @@ def build():
     clear = snap(gates[1] + half_gate + rule("Gat_b") + rule("Cnt_d") + rule("Cnt_a") / 2)
     cell.input_pin("A", 3, gates[2], contact_x=clear)
 
-    # VSS straps down into the rail
-    rail_vdd = cell.template["rails"]["vdd"][0]
-    for net, x, rows in nmos.contacts:
-        if net == "VSS":
-            x1, _, x2, y2 = cell.column_pad(x, rows)
-            cell.metal1(x1, 0, x2, y2)
-
-    # VDD strap up into the rail
-    net, x, rows = pmos.contacts[0]
-    x1, y1, x2, _ = cell.column_pad(x, rows)
-    cell.metal1(x1, y1, x2, rail_vdd)
+    # supply straps into the rails
+    cell.rail_straps(nmos, pmos)
 
     # output bar over the pull-down on row 3, strap up the right side
     bar_bottom, bar_top = 1.155, 1.365
     strap_left, strap_right = 2.04, 2.20
-    for net, x, rows in nmos.contacts:
-        if net == "Y":
-            x1, y1, x2, _ = cell.column_pad(x, rows)
-            cell.metal1(x1, y1, x2, bar_top)
+    cell.strap(nmos, "Y", bar_top)
     pull_down_left = min(x for net, x, rows in nmos.contacts if net == "Y")
     net, x, rows = pmos.contacts[-1]
     x1, y1, x2, y2 = cell.column_pad(x, rows)
