@@ -2,7 +2,6 @@
 
 CELLS := nand3_sym_1 nor3_sym_1
 CELL ?= $(CELLS)
-CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := typ_1p20V_25C
 
 PYTHON3 ?= python3

@@ -51,7 +51,6 @@ class Stack:
     y: float
     width: float
     contacts: list = field(default_factory=list)
-    activ: list = field(default_factory=list)
 
 
 class Cell:
@@ -64,7 +63,6 @@ class Cell:
         self.layout = db.Layout()
         self.layout.dbu = DBU
         self.top = self.layout.create_cell(name)
-        self.pins = {}
         self.stacks = []
         self._draw_template()
 
@@ -101,7 +99,6 @@ class Cell:
             self.rect(layers.METAL1, 0, bottom, width, top)
             self.rect(layers.METAL1_PIN, 0, bottom, width, top)
             self.label(layers.METAL1_LABEL, net, snap(width / 2), snap((bottom + top) / 2))
-            self.pins[net] = (0, bottom, width, top)
 
         # tap strips
         bottom, top = row["substrate_tap"]["activ"]
@@ -173,7 +170,6 @@ class Cell:
         right = snap(gates[-1] + half_gate + (end if nets[-1] else rule("Act_c")))
         self.rect(layers.ACTIV, left, y, right, snap(y + width))
         placed = Stack(kind, list(gates), list(nets), y, width)
-        placed.activ.append((left, y, right, snap(y + width)))
 
         rows = self._contact_rows(y, width, contacts)
         for index, net in enumerate(nets):
@@ -193,7 +189,6 @@ class Cell:
                 centre = snap(y + width / 2)
                 half = cont / 2 + enclosure
                 self.rect(layers.ACTIV, snap(x - half), snap(centre - half), snap(x + half), snap(centre + half))
-                placed.activ.append((snap(x - half), snap(centre - half), snap(x + half), snap(centre + half)))
                 rows_here = [centre]
             else:
                 rows_here = rows
@@ -277,7 +272,6 @@ class Cell:
         self.rect(layers.METAL1_PIN, x1, y1, x2, y2)
         x, y = label_at or (snap((x1 + x2) / 2), snap((y1 + y2) / 2))
         self.label(layers.METAL1_LABEL, net, x, y)
-        self.pins[net] = (x1, y1, x2, y2)
 
     def input_pin(self, net, track, gate_x, row=4, contact_x=None):
         """Input pin on a track point of `row`, wired to its gate through a poly contact.

@@ -15,16 +15,12 @@ from layout.rules import rule
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def region(cell, pair):
-    return db.Region(cell.top.begin_shapes_rec(cell.layer(pair))).merged()
-
-
 def test_edge_at_2995_from_another():
     print("drawing two Activ boxes 2.995 um apart")
     cell = Cell("spacing_case", 10)
     cell.rect(layers.ACTIV, 0.5, 1.0, 0.8, 1.3)
     cell.rect(layers.ACTIV, 3.795, 1.0, 4.095, 1.3)
-    boxes = [polygon.bbox() for polygon in region(cell, layers.ACTIV).each() if polygon.bbox().bottom == 1000]
+    boxes = [polygon.bbox() for polygon in cell.region(layers.ACTIV).each() if polygon.bbox().bottom == 1000]
     boxes.sort(key=lambda box: box.left)
     assert boxes[1].left - boxes[0].right == 2995
 
@@ -45,13 +41,13 @@ def test_template_geometry():
     template = row_rules()
     cell = Cell("template_case", 3)
     width = 3 * template["site"]["width"]
-    assert region(cell, layers.BOUNDARY).bbox() == db.Box(0, 0, round(width * 1000), 3780)
-    rails = region(cell, layers.METAL1)
+    assert cell.region(layers.BOUNDARY).bbox() == db.Box(0, 0, round(width * 1000), 3780)
+    rails = cell.region(layers.METAL1)
     assert rails.count() == 2
     assert {(box.bottom, box.top) for box in (polygon.bbox() for polygon in rails.each())} == {(-220, 220), (3560, 4000)}
-    well = region(cell, layers.NWELL).bbox()
+    well = cell.region(layers.NWELL).bbox()
     assert (well.left, well.right, well.bottom, well.top) == (-240, round(width * 1000) + 240, 1750, 4170)
-    contacts = [polygon.bbox() for polygon in region(cell, layers.CONT).each()]
+    contacts = [polygon.bbox() for polygon in cell.region(layers.CONT).each()]
     assert sorted({box.center().x for box in contacts}) == [240, 720, 1200]
     assert all(box.width() == 160 and box.height() == 160 for box in contacts)
 
@@ -106,7 +102,7 @@ def test_rail_straps_reach_both_rails():
     nmos = cell.stack("nmos", gates, ["VSS", "Y", "VSS"], y=0.7, width=0.74)
     pmos = cell.stack("pmos", gates, ["Y", "VDD", "Y"], y=2.75, width=0.53)
     cell.rail_straps(nmos, pmos)
-    metal = region(cell, layers.METAL1)
+    metal = cell.region(layers.METAL1)
     rails = [polygon for polygon in metal.each() if polygon.bbox().width() == round(cell.width * 1000)]
     vss = next(polygon for polygon in rails if polygon.bbox().bottom < 0)
     vdd = next(polygon for polygon in rails if polygon.bbox().top > 3780)
