@@ -2,11 +2,14 @@
 
 CELLS := nand3_sym_1 nor3_sym_1
 CELL ?= $(CELLS)
+LCLAYOUT_CELLS := nand3_sym_1 nor3_sym_1
 TYPICAL := typ_1p20V_25C
 
 PYTHON3 ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+LCVENV := .venv-lclayout
+LCPYTHON := $(LCVENV)/bin/python
 SIGNOFF ?= signoff
 TIMER ?=
 CONFIG := signoff/clerva.toml
@@ -14,7 +17,7 @@ CONFIG := signoff/clerva.toml
 export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv gds lef extract ratio widths views test clean
+.PHONY: all venv lclayout-env gds lef extract ratio widths views lclayout-rules lclayout lclayout-test test clean
 
 all: views widths extract
 
@@ -23,6 +26,14 @@ venv: $(VENV)/installed
 $(VENV)/installed: requirements.txt
 	$(PYTHON3) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# lclayout needs klayout 0.29, so it has an environment of its own
+lclayout-env: $(LCVENV)/installed
+
+$(LCVENV)/installed: lctech/requirements.txt
+	$(PYTHON3) -m venv $(LCVENV)
+	$(LCPYTHON) -m pip install --quiet --disable-pip-version-check -r lctech/requirements.txt
 	touch $@
 
 # layout
@@ -46,14 +57,35 @@ ratio: venv
 widths: ratio
 	$(PYTHON) -m benches.ratio.widths --ratio build/ratio/$(TYPICAL).json
 
+# lclayout technology file
+lclayout-rules: build/lclayout_rules/verdicts.json
+
+build/lclayout_rules/verdicts.json: lctech/rules.py lctech/confirm_rules.py decks/rules/sg13g2_row.toml | venv
+	$(PYTHON) -m lctech.confirm_rules --out build/lclayout_rules --report reports/lclayout_rules.md
+
+lclayout: build/lclayout/trial.json
+
+build/lclayout/trial.json: lctech/rules.py lctech/sg13g2_tech.py lctech/finish.py lctech/trial.py \
+		$(foreach cell,$(LCLAYOUT_CELLS),cells/$(cell)/$(cell).cdl cells/$(cell)/$(cell).py) \
+		signoff/lclayout.toml | venv lclayout-env
+	$(MAKE) gds CELL="$(LCLAYOUT_CELLS)"
+	$(PYTHON) -m lctech.trial $(LCLAYOUT_CELLS) --out build/lclayout --report reports/lclayout.md
+
+# tests that import lclayout; a missing environment is a failure
+lclayout-test:
+	@test -x $(LCPYTHON) || { echo "lclayout-test: $(LCPYTHON) is missing, run make lclayout-env"; exit 1; }
+	PYTHONPATH=$(CURDIR) $(TIMER) $(LCPYTHON) -m pytest tests/lclayout -q
+
 # committed views
 views: lef
 	for cell in $(CELL); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
 
 # tests and sign-off
-test: venv lef ratio extract
+test: venv lclayout-env lef ratio extract lclayout-rules lclayout
 	@echo "== pytest"
-	$(TIMER) $(PYTHON) -m pytest tests -q
+	$(TIMER) $(PYTHON) -m pytest tests -q --ignore=tests/lclayout
+	@echo "== pytest in $(LCVENV)"
+	$(MAKE) lclayout-test
 	@echo "== signoff run"
 	$(TIMER) $(SIGNOFF) run $(CONFIG)
 

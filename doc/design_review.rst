@@ -220,3 +220,25 @@ The rules that answer the second review change the plan, so the changed plan (do
      - The rows are in signoff/clerva.toml now and open in signoff/pending. The faults are pending as plan:fault:one-chain-path-dice_dff_1, plan:fault:chain-spacing-dice_dff_1 and plan:fault:plain-master-dice_dff_1.
 
 These held in the reviewer's cases. The two-chain rule stopped every clock-node flip of a toy latch and of a toy flip-flop at both corners, where one chain flipped in most cases. One of the two stored states held even with one chain, so both states are needed. rise_constraint and fall_constraint on the clock pin match the kit's min_pulse_width tables. The loop search took 0.17 s of CPU over all 84 kit cells.
+
+Review of the lclayout and deck work orders
+-------------------------------------------
+
+The shared design review of the four work orders (the lclayout technology file, the template deck and the two parts of the sizing deck) lists findings 14 to 18. This table keeps the one that the lclayout work answers. The others come with their decks (order of work lines 3 and 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 25 6 20 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The lclayout technology folder hid or was hidden by the package.
+     - A project folder named lclayout/ shadows the installed package on Python's path, or is shadowed by it, and tests that import lclayout cannot run in the project's .venv, which does not hold lclayout.
+     - high
+     - The folder is lctech/. Rule reading is in lctech/rules.py, which does not import lclayout and is tested in .venv. The tests that import lclayout are in tests/lclayout/ and run in .venv-lclayout through ``make lclayout-test``, which ``make test`` calls and which fails when that environment is missing.
+     - tests/test_lctech_rules.py (rule reading in .venv, and a check that lctech/rules.py never imports lclayout), tests/lclayout/ (the technology module in .venv-lclayout), and tests/test_lctech_env.py, which runs ``make lclayout-test`` against an environment that does not exist and expects it to fail.

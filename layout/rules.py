@@ -27,8 +27,10 @@ def rules():
     path = rule_path()
     try:
         values = json.loads(path.read_text())["drc_rules"]
-    except (ValueError, KeyError) as error:
+    except (ValueError, KeyError, TypeError) as error:
         raise RuleFileError(f"cannot read the kit's rule file {path}: {error}") from error
+    if not isinstance(values, dict):
+        raise RuleFileError(f"the kit's rule file {path} has no table of rules under drc_rules")
     return values
 
 
@@ -37,6 +39,6 @@ def rule(name):
     if name not in values:
         raise RuleFileError(f"rule {name} is not in the kit's rule file")
     value = values[name]
-    if not isinstance(value, (int, float)):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise RuleFileError(f"rule {name} has no number in the kit's rule file: {value!r}")
     return float(value)

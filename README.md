@@ -8,12 +8,12 @@ The library is built from source. Every cell is drawn by a klayout.db script, ex
 
 You need the tools of the chip machine: KLayout, ngspice 45, Magic, Netgen, GNU Make, Python 3.11 or newer, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). The `signoff` command must be on your PATH. It is the project's sign-off tool and is required: the library is never signed off without it.
 
-Two commands do all the work. Each creates `.venv` from requirements.txt when it is missing.
+Two commands do all the work. Each creates `.venv` from requirements.txt when it is missing, and `make test` also creates `.venv-lclayout` from lctech/requirements.txt.
 
 | Command | What it does |
 |---|---|
 | `make` | the main job: draws every cell, writes the LEF views, extracts the cells, fits the device ratio and prints the transistor widths it gives |
-| `make test` | runs the tests (pytest), then `signoff run signoff/clerva.toml` |
+| `make test` | runs the lclayout rule confirmation and trial when their sources changed, the tests (pytest in .venv, then in .venv-lclayout), then `signoff run signoff/clerva.toml` |
 
 Single steps have targets of their own. `make gds CELL=nand3_sym_1` draws one cell, and `make views` copies the built LEF files into cells/.
 
@@ -25,8 +25,12 @@ Single steps have targets of their own. `make gds CELL=nand3_sym_1` draws one ce
 | `make ratio` | build/ratio/CORNER.json, K and V_T of sg13_lv_nmos and sg13_lv_pmos |
 | `make widths` | prints the width derivation of every cell from the typical corner's ratio |
 | `make views` | cells/CELL/CELL.lef, the committed copy |
+| `make lclayout-env` | .venv-lclayout, the environment for LibreCell's lclayout |
+| `make lclayout-rules` | reports/lclayout_rules.md and build/lclayout_rules/, the rule confirmation of the lclayout technology file |
+| `make lclayout` | reports/lclayout.md and build/lclayout/, the lclayout trial on the combinational cells |
+| `make lclayout-test` | runs the tests that import lclayout, in .venv-lclayout |
 
-Everything generated goes into build/, which is never committed. signoff writes its report to build/signoff/clerva/report.json.
+Everything generated goes into build/, which is never committed, apart from the short reports in reports/ that name the command that wrote them. signoff writes its report to build/signoff/clerva/report.json.
 
 ## Cells
 
@@ -63,6 +67,16 @@ Sign-off state: drc, lvs, pex, lef, original, abutment, logic, rebuilt and lock 
 
 The schematic probes of the second review run apart from CI, because they take about 33 CPU-minutes (`.venv/bin/python -m benches.review.probe`, results in build/review/review.json). doc/design_review.rst gives their figures.
 
+### lclayout
+
+lctech/sg13g2_tech.py is a technology file for LibreCell's lclayout. Every rule value in it is read from the kit's sg13g2_tech_default.json when lclayout loads it, through the table in lctech/rules.py, and the row numbers come from decks/rules/sg13g2_row.toml. The numbers that are lclayout settings and not kit rules (gate pitch, routing weights, grid offset) are in the same file under SETTINGS.
+
+lclayout 0.0.18 crashes in its notch filling with klayout 0.30 and runs with 0.29, while the project keeps klayout 0.30. It therefore has an environment of its own, .venv-lclayout, made from lctech/requirements.txt by `make lclayout-env`. The folder is called lctech/ and not lclayout/, because a project folder with the package's name would hide the installed package on Python's module path. lclayout loads the technology file by path, so it needs the project root on PYTHONPATH. It orders sets of objects by their address, so `make lclayout` runs it with PYTHONHASHSEED=0 under `setarch -R`, which makes the result repeat.
+
+`make lclayout-rules` draws every rule value that the technology file uses, once at the value and once a grid step past it, and runs the kit's run_drc.py once over them. All 25 values are confirmed (reports/lclayout_rules.md, which also lists the kit rules that lclayout has no setting for).
+
+`make lclayout` runs lclayout on nand3_sym_1 and nor3_sym_1, puts each result into the row template with lctech/finish.py, and has signoff judge it through signoff/lclayout.toml. Both results are LVS and LEF clean and 5 sites wide, like the klayout.db cells, but neither is DRC clean, so both gates stay drawn by klayout.db (reports/lclayout.md). The open rules are in signoff/pending.
+
 ### Run times
 
 Measured by `bash .ci/run` on a clean clone of commit bd4bd16 on 2026-12-19, with an empty HOME, on 8 cores:
@@ -80,7 +94,7 @@ The whole run's CPU is the sum of its timed stages, so it leaves out the apt-get
 
 ## Packages
 
-requirements.txt holds the Python packages that the project imports (klayout, numpy, pytest). lctime is not served by the package registry, so the characteriser will be the project's own, as the plan says.
+requirements.txt holds the Python packages that the project imports (klayout, numpy, pytest). lctech/requirements.txt holds lclayout 0.0.18, klayout 0.29.12 and the packages lclayout pulls in, pinned. lctime is not served by the package registry, so the characteriser will be the project's own, as the plan says.
 
 ## Layout of the repository
 
@@ -88,8 +102,10 @@ requirements.txt holds the Python packages that the project imports (klayout, nu
 |---|---|
 | cells/ | one folder per cell: schematic, layout script, policy, Verilog, LEF |
 | layout/ | the klayout.db cell builder, the kit rule reader and the LEF writer |
+| lctech/ | the lclayout technology file, its rule confirmation, the finishing step and the trial |
+| reports/ | generated reports that are committed: the rule confirmation and the lclayout trial |
 | benches/ | ngspice benches: the conductance-ratio bench, and benches/review/ with the schematic probes of the second review |
 | decks/rules/ | rule files of the checking decks, starting with the row template |
 | signoff/ | clerva.toml, the locked clerva.limits.toml and the list of open items |
 | doc/ | the design review table (design_review.rst) and the changes to the plan that followed it (plan_amendments.rst) |
-| tests/ | pytest suites, tests/cases/ for inputs written here and tests/fixtures/ for inputs taken from elsewhere |
+| tests/ | pytest suites, tests/lclayout/ for the tests that run in .venv-lclayout, tests/cases/ for inputs written here and tests/fixtures/ for inputs taken from elsewhere |
