@@ -79,16 +79,18 @@ lclayout 0.0.18 crashes in its notch filling with klayout 0.30 and runs with 0.2
 
 ### Run times
 
-Measured by `bash .ci/run` on a clean clone of commit bd4bd16 on 2026-12-19, with an empty HOME, on 8 cores:
+Measured by `bash .ci/run` on a clean clone of commit 2822c7a on 2026-12-19, with an empty HOME, on 8 cores:
 
 | Stage | Wall (s) | CPU, user + system (s) |
 |---|---|---|
-| venv (pip install) | 20.4 | 19.4 |
-| layout, LEF, extraction | 3.9 | 5.1 |
-| ratio and widths | 0.9 | 2.5 |
-| pytest (89 tests) | 9.1 | 17.8 |
-| `signoff run signoff/clerva.toml` | 18.5 | 86.2 |
-| whole CI run | 62 | 138 |
+| venv (pip install) | 20.7 | 20.3 |
+| lclayout-env (pip install) | 60.6 | 59.5 |
+| layout, LEF, extraction | 3.4 | 4.8 |
+| ratio and widths | 0.8 | 2.5 |
+| lclayout-rules (one kit DRC run) | 35.4 | 36.5 |
+| lclayout (two cells, signoff's drc, lvs, abutment and lef) | 25.6 | 79.3 |
+| test: pytest (178 and 42 tests) and `signoff run signoff/clerva.toml` | 78.0 | 163.4 |
+| whole CI run | 230 | 372 |
 
 The whole run's CPU is the sum of its timed stages, so it leaves out the apt-get step. Every stage is far inside its line of the plan's budget.
 
