@@ -135,30 +135,27 @@ def test_judge_without_item_fails():
         trial.judge(checks, "inv_1")
 
 
-def test_signoff_report_without_check_fails(tmp_path, monkeypatch):
-    report = tmp_path / "build" / "signoff" / "lclayout" / "report.json"
+def fake_signoff(folder, monkeypatch, report_text, exit_code):
+    """A signoff command that leaves `report_text` as its report."""
+    report = folder / "build" / "signoff" / "lclayout" / "report.json"
     report.parent.mkdir(parents=True)
-    report.write_text(json.dumps({"checks": {"drc": {}, "lvs": {}, "lef": {}}}))
-    fake = tmp_path / "bin" / "signoff"
-    fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\nexit 0\n")
-    fake.chmod(0o755)
-    monkeypatch.setattr(trial, "ROOT", tmp_path)
-    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    report.write_text(report_text)
+    command = folder / "bin" / "signoff"
+    command.parent.mkdir()
+    command.write_text(f"#!/bin/sh\nexit {exit_code}\n")
+    command.chmod(0o755)
+    monkeypatch.setattr(trial, "ROOT", folder)
+    monkeypatch.setenv("PATH", f"{command.parent}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_signoff_report_without_check_fails(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, json.dumps({"checks": {"drc": {}, "lvs": {}, "lef": {}}}), 0)
     with pytest.raises(TrialError, match="no result for abutment"):
         trial.run_signoff(tmp_path)
 
 
 def test_garbled_signoff_report_fails(tmp_path, monkeypatch):
-    report = tmp_path / "build" / "signoff" / "lclayout" / "report.json"
-    report.parent.mkdir(parents=True)
-    report.write_text("{ not json")
-    fake = tmp_path / "bin" / "signoff"
-    fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\nexit 1\n")
-    fake.chmod(0o755)
-    monkeypatch.setattr(trial, "ROOT", tmp_path)
-    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    fake_signoff(tmp_path, monkeypatch, "{ not json", 1)
     with pytest.raises(TrialError, match="cannot read"):
         trial.run_signoff(tmp_path)
 
