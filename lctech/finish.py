@@ -3,12 +3,12 @@
 import argparse
 import math
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
 from layout import layers
 from layout.builder import Cell, LayoutError, row_rules
+from layout.lef import LefError, load_cell
 
 # Layers taken over from lclayout; its boundary, wells and labels are drawn anew
 KEPT = (
@@ -30,18 +30,6 @@ class FinishError(RuntimeError):
     pass
 
 
-def read(path, name):
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise FinishError(f"cannot read lclayout's GDS {path}: {error}") from error
-    cell = layout.cell(name)
-    if cell is None:
-        raise FinishError(f"{path} holds no cell {name}")
-    return layout, cell
-
-
 def region(layout, cell, pair):
     index = layout.find_layer(*pair)
     if index is None:
@@ -57,7 +45,7 @@ def labels(layout, cell, pair):
 
 
 def finish(source, name, site_width):
-    layout, cell = read(source, name)
+    layout, cell = load_cell(source, name)
     boundary = region(layout, cell, layers.BOUNDARY).bbox()
     if boundary.empty():
         raise FinishError(f"lclayout's cell {name} has no boundary on {layers.BOUNDARY}")
@@ -112,7 +100,7 @@ def main(argv=None):
         site_width = row_rules()["site"]["width"]
         finished, raw_width = finish(arguments.gds, arguments.cell, site_width)
         path = finished.write(arguments.out)
-    except (FinishError, LayoutError, OSError) as error:
+    except (FinishError, LayoutError, LefError, OSError) as error:
         print(f"finish: {error}", file=sys.stderr)
         return 2
     print(f"finish: {arguments.cell}: lclayout width {raw_width:.3f} um, padded to {finished.sites} sites "

@@ -16,7 +16,7 @@ import klayout.db as db
 
 from layout import layers
 from layout.builder import row_rules
-from layout.lef import LefError, write_lef
+from layout.lef import LefError, load_cell, write_lef
 from lctech.finish import FinishError, finish
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -93,11 +93,7 @@ def run_lclayout(cell, netlist, out, environment):
 
 
 def sites_of(gds, cell):
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell(cell)
-    if top is None:
-        raise TrialError(f"{gds} holds no cell {cell}")
+    layout, top = load_cell(gds, cell)
     box = db.Region(top.begin_shapes_rec(layout.layer(*layers.BOUNDARY))).bbox()
     if box.empty():
         raise TrialError(f"{gds} has no boundary for {cell}")

@@ -232,4 +232,4 @@ def test_unreadable_gds(tmp_path):
 def test_missing_gds(tmp_path):
     gds = tmp_path / "absent.gds"
     out = tmp_path / "finished.gds"
-    check_refused(run_finish(gds, out), out, "cannot read", str(gds))
+    check_refused(run_finish(gds, out), out, "is missing", str(gds))
