@@ -13,13 +13,14 @@ LCPYTHON := $(LCVENV)/bin/python
 SIGNOFF ?= signoff
 TIMER ?=
 CONFIG := signoff/clerva.toml
+KIT := ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv lclayout-env gds lef extract ratio widths views lclayout-rules lclayout lclayout-test test clean
+.PHONY: all venv lclayout-env gds lef extract ratio widths views decks template-deck deck-bench lclayout-rules lclayout lclayout-test test clean
 
-all: views widths extract
+all: views widths extract decks
 
 venv: $(VENV)/installed
 
@@ -70,6 +71,24 @@ build/lclayout/trial.json: lctech/rules.py lctech/sg13g2_tech.py lctech/finish.p
 		signoff/lclayout.toml | venv lclayout-env
 	$(MAKE) gds CELL="$(LCLAYOUT_CELLS)"
 	$(PYTHON) -m lctech.trial $(LCLAYOUT_CELLS) --out build/lclayout --report reports/lclayout.md
+
+# checking decks; the kit's paths stay as $$PDK_ROOT in the reports
+decks: template-deck
+
+template-deck: gds
+	for cell in $(CELL); do \
+	  $(PYTHON) -m decks.template --gds build/gds/$$cell.gds --cells $$cell --lef cells/$$cell/$$cell.lef \
+	    --netlist cells/$$cell/$$cell.cdl --out build/decks/template/$$cell || exit 1; \
+	done
+	$(PYTHON) -m decks.template --gds '$$PDK_ROOT/$(KIT)/gds/sg13g2_stdcell.gds' \
+	  --lef '$$PDK_ROOT/$(KIT)/lef/sg13g2_stdcell.lef' --netlist '$$PDK_ROOT/$(KIT)/cdl/sg13g2_stdcell.cdl' \
+	  --out build/decks/template/sg13g2_stdcell; test $$? -le 1
+	@mkdir -p reports/decks
+	cp build/decks/template/sg13g2_stdcell/template.md reports/decks/template_sg13g2_stdcell.md
+
+# deck against the kit's DRC on the same GDS, timed one after the other
+deck-bench: venv
+	$(PYTHON) -m benches.deck_speed --out build/deck_bench
 
 # tests that import lclayout; a missing environment is a failure
 lclayout-test:

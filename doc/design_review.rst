@@ -224,7 +224,7 @@ These held in the reviewer's cases. The two-chain rule stopped every clock-node 
 Review of the lclayout and deck work orders
 -------------------------------------------
 
-The shared design review of the four work orders (the lclayout technology file, the template deck and the two parts of the sizing deck) lists findings 14 to 18. This table keeps the one that the lclayout work answers. The others come with their decks (order of work lines 3 and 4).
+The shared design review of the four work orders (the lclayout technology file, the template deck and the two parts of the sizing deck) lists findings 14 to 18. This table keeps those that the lclayout work and the template deck answer. Findings 14 and 15 come with the sizing deck (order of work line 4).
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +242,15 @@ The shared design review of the four work orders (the lclayout technology file, 
      - high
      - The folder is lctech/. Rule reading is in lctech/rules.py, which does not import lclayout and is tested in .venv. The tests that import lclayout are in tests/lclayout/ and run in .venv-lclayout through ``make lclayout-test``, which ``make test`` calls and which fails when that environment is missing.
      - tests/test_lctech_rules.py (rule reading in .venv, and a check that lctech/rules.py never imports lclayout), tests/lclayout/ (the technology module in .venv-lclayout), and tests/test_lctech_env.py, which runs ``make lclayout-test`` against an environment that does not exist and expects it to fail.
+   * - 17
+     - The pin-off-track fault could leave the pin on a track.
+     - Pin A of nand3_sym_1 is 0.29 x 0.315 um. Moved 0.05 um down it still holds the flat landing at (1.44, 1.68), so the deck rightly finds nothing and the fault is not caught.
+     - high
+     - The patch tests/faults/pin_off_track_nand3_sym_1.patch moves pin A, its Metal1 and its gate contact 0.05 um in x, so that no landing fits in either orientation, and the cell stays DRC and LVS clean.
+     - tests/test_fault_pin_off_track.py builds the patched and the unpatched cell and searches every track point in both orientations with klayout.db alone (the unpatched pin holds a landing, the patched one none). signoff's faults check plants the patch and sees spec:template_findings_nand3_sym_1 fail with one finding.
+   * - 18
+     - The template deck would judge the LEF against the GDS.
+     - signoff's lef check already holds each LEF to its layout (size, site, pins, cover), so a deck check of the same would repeat it and count a mismatch twice.
+     - medium
+     - The deck holds a LEF only to the template: SIZE in whole sites and one row high, and each signal pin rectangle to the landing rule.
+     - The LEF cases of tests/test_template_deck.py (test_lef_case). A LEF two sites wide for a three-site cell, and a LEF pin on another track than the GDS pin, come out clean, while a SIZE or pin a grid step off comes out as a finding.

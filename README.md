@@ -12,7 +12,7 @@ Two commands do all the work. Each creates `.venv` from requirements.txt when it
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: draws every cell, writes the LEF views, extracts the cells, fits the device ratio and prints the transistor widths it gives |
+| `make` | the main job: draws every cell, writes the LEF views, extracts the cells, fits the device ratio, prints the transistor widths it gives, and runs the checking decks on our cells and on sg13g2_stdcell |
 | `make test` | runs the lclayout rule confirmation and trial when their sources changed, the tests (pytest in .venv, then in .venv-lclayout), then `signoff run signoff/clerva.toml` |
 
 Single steps have targets of their own. `make gds CELL=nand3_sym_1` draws one cell, and `make views` copies the built LEF files into cells/.
@@ -25,6 +25,8 @@ Single steps have targets of their own. `make gds CELL=nand3_sym_1` draws one ce
 | `make ratio` | build/ratio/CORNER.json, K and V_T of sg13_lv_nmos and sg13_lv_pmos |
 | `make widths` | prints the width derivation of every cell from the typical corner's ratio |
 | `make views` | cells/CELL/CELL.lef, the committed copy |
+| `make decks` | build/decks/, and reports/decks/template_sg13g2_stdcell.md with the template deck's findings on the kit's library |
+| `make deck-bench` | prints the time of the template deck and of the kit's DRC over the same GDS of all 84 kit cells |
 | `make lclayout-env` | .venv-lclayout, the environment for LibreCell's lclayout |
 | `make lclayout-rules` | reports/lclayout_rules.md and build/lclayout_rules/, the rule confirmation of the lclayout technology file |
 | `make lclayout` | reports/lclayout.md and build/lclayout/, the lclayout trial on the combinational cells |
@@ -63,7 +65,7 @@ Area, from signoff's lvs figures:
 
 The gates take the same area as the kit's and carry less gate width on each input (0.74 + 0.53 = 1.27 um on each input of nand3_sym_1 against 1.86 um in sg13g2_nand3_1). Their delay and energy are measured once the characteriser exists.
 
-Sign-off state: drc, lvs, pex, lef, original, abutment, logic, rebuilt and lock pass for both cells. The routed, liberty, arcs and spec checks are open, each with its reason in signoff/pending.
+Sign-off state: drc, lvs, pex, lef, original, abutment, logic, rebuilt, faults and lock pass for both cells, and so do the spec rows template_findings_nand3_sym_1 and template_findings_nor3_sym_1. The faults check plants the pin-off-track patch (tests/faults/pin_off_track_nand3_sym_1.patch) and sees the template row of nand3_sym_1 fail. The routed, liberty and arcs checks and the other spec rows are open, each with its reason in signoff/pending.
 
 The schematic probes of the second review run apart from CI, because they take about 33 CPU-minutes (`.venv/bin/python -m benches.review.probe`, results in build/review/review.json). doc/design_review.rst gives their figures.
 
@@ -76,6 +78,52 @@ lclayout 0.0.18 crashes in its notch filling with klayout 0.30 and runs with 0.2
 `make lclayout-rules` draws every rule value that the technology file uses, once at the value and once a grid step past it, and runs the kit's run_drc.py once over them. All 25 values are confirmed (reports/lclayout_rules.md, which also lists the kit rules that lclayout has no setting for).
 
 `make lclayout` runs lclayout on nand3_sym_1 and nor3_sym_1, puts each result into the row template with lctech/finish.py, and has signoff judge it through signoff/lclayout.toml. Both results are LVS and LEF clean and 5 sites wide, like the klayout.db cells, but neither is DRC clean, so both gates stay drawn by klayout.db (reports/lclayout.md). The open rules are in signoff/pending.
+
+## Template deck
+
+decks/template.py checks that every cell of a library keeps the SG13G2 row template, so that it abuts sg13g2_stdcell and its pins can be reached on the routing grid. It runs on any SG13G2 library, in KLayout or in Python:
+
+```
+klayout -zz -r decks/template.py -rd gds=LIB.gds [-rd lef=LIB.lef] [-rd netlist=LIB.cdl] [-rd cells=A,B] [-rd rules=FILE] [-rd out=DIR] [-rd bench=1]
+python3 -m decks.template --gds LIB.gds [--lef LIB.lef] [--netlist LIB.cdl] [--cells A,B] [--rules FILE] [--out DIR] [--bench 1]
+```
+
+Every number comes from the rule file, decks/rules/sg13g2_row.toml by default. The keep-out and the spacing across a junction use the kit's own rule values (Act_b, Gat_b, Cnt_b, M1_b) from the kit's sg13g2_tech_default.json, which the rule file names through `$PDK_ROOT`. Without `cells`, every top cell of the GDS is checked.
+
+| Check | What must hold |
+|---|---|
+| height | prBoundary (189/4) from y = 0 to the row height |
+| width | a whole number of sites, lower-left corner at the origin |
+| rails | VSS and VDD on Metal1 with pin shape and label, covering their bands over the whole width, with no Metal1 past the outer edge or the side ends and the inner edge in place |
+| substrate_tap | the Activ strip and its pSD strip, the pSD reaching exactly its overhang past each side |
+| well_tap | the Activ strip, inside NWell and without pSD |
+| tap_contacts | a contact of the given size at every site position in both strips, and no other contact in them |
+| nwell | NWell at each side edge exactly as the template draws it, edges and overhang |
+| pmos_implant | pSD above the substrate tap at each side edge exactly as the template draws it |
+| signal_pins | each labelled signal pin shape holds a 0.29 x 0.21 um Via1 landing, either way round, centred on a track point; with a netlist, each port has a labelled Metal1 pin |
+| keepout | no other Activ, GatPoly, Cont or Metal1 closer to a side edge than half the kit's space of that layer |
+| lef_size | the LEF SIZE is whole sites wide and one row high |
+| lef_pins | each LEF signal pin holds the same landing |
+| abutment | placed beside sg13g2_inv_1 and sg13g2_dfrbpq_1 from the kit's GDS, in both orders and flipped (R0 and MY), rails, tap strips, NWell and pSD meet without a gap or a jog, and Activ, GatPoly, Cont and Metal1 keep the kit's space across the edge |
+
+Shapes that join a rail or a tap strip from the inside (supply straps, butted diffusion) are allowed, and the keep-out judges them near the side edges. Supply pins are the rail labels of the rule file and the LEF's POWER and GROUND pins, and they are not held to tracks. A cell with no signal pin (a fill, decap or tie cell) is reported as such. Whether the LEF is true of the GDS is signoff's lef check, and the kit's full DRC on abutted cells is signoff's abutment check, so the deck repeats neither.
+
+The deck writes template.lyrdb (open it in KLayout's marker browser, one category per check, each marker on the offending shape with the measured and the required value), template.json and template.md into `out` (default build/decks/template/). It exits 0 when the cells are clean, 1 with findings, and 2 when it cannot run: a missing, empty or garbled GDS, LEF, netlist or rule file, a rule file lacking a key, an empty cell list, or a named cell that is not in the GDS, the LEF or the netlist. As a signoff bench (`bench=1`) it prints `findings = N` and exits 0, or 2 when it cannot run. signoff/clerva.toml runs it so for each cell, and the rows template_findings_CELL hold N at 0.
+
+### The kit's library
+
+`make decks` runs the deck on our cells, which must be clean, and on sg13g2_stdcell with its LEF and CDL. The kit's findings are in reports/decks/template_sg13g2_stdcell.md, by cell and check. 50 of the 84 kit cells are clean. The others deviate in these ways:
+
+| Check | Kit cells | What it means for you |
+|---|---|---|
+| signal_pins, lef_pins | 18 | The pin holds no landing on a track point. Most are 0.005 to 0.035 um off, and a router must reach them off the grid or with a non-preferred via. sg13g2_nand4_1 has two pin shapes that hold no landing at all, and sg13g2_sdfbbp_1 has pin D on Metal2 |
+| nwell, pmos_implant, substrate_tap | 17 | NWell or pSD at a side edge reaches further or less far than the template (sg13g2_nor2b_1 carries NWell 0.27 um past its left edge, sg13g2_and2_2 stops its tap pSD 0.03 um past its right edge). Next to a template cell the wider shape overlaps its neighbour's well or implant of the same kind, and the kit's DRC on abutted cells is the judge |
+| tap_contacts | 2 | sg13g2_a21oi_1 has one contact in its well tap where the template has five, and sg13g2_einvn_8 misses one site in each strip. The cell still ties its well, through fewer contacts |
+| rails | 1 | sg13g2_nor3_2 runs its VSS rail 0.005 um past its right edge |
+
+No kit cell fails height, width, keep-out or abutment. The figures are from the `make decks` run of this commit.
+
+`make deck-bench` times the deck and the kit's run_drc.py (one process, no density) one after the other over one GDS that holds all 84 kit cells. On this machine (8 cores) the deck took 4.3 s wall and 4.3 s CPU and the kit's DRC 105.6 s wall and 113.7 s CPU, so the deck needs about 4 % of the DRC's time. It is a benchmark and gates nothing.
 
 ### Run times
 
@@ -105,9 +153,9 @@ requirements.txt holds the Python packages that the project imports (klayout, nu
 | cells/ | one folder per cell: schematic, layout script, policy, Verilog, LEF |
 | layout/ | the klayout.db cell builder, the kit rule reader and the LEF writer |
 | lctech/ | the lclayout technology file, its rule confirmation, the finishing step and the trial |
-| reports/ | generated reports that are committed: the rule confirmation and the lclayout trial |
-| benches/ | ngspice benches: the conductance-ratio bench, and benches/review/ with the schematic probes of the second review |
-| decks/rules/ | rule files of the checking decks, starting with the row template |
+| reports/ | generated reports that are committed: the rule confirmation, the lclayout trial and the decks' findings on the kit's library |
+| benches/ | ngspice benches: the conductance-ratio bench, benches/review/ with the schematic probes of the second review, and deck_speed.py behind `make deck-bench` |
+| decks/ | the checking decks (template.py so far), their shared module common.py, the LEF reader and the rule files in decks/rules/ |
 | signoff/ | clerva.toml, the locked clerva.limits.toml and the list of open items |
 | doc/ | the design review table (design_review.rst) and the changes to the plan that followed it (plan_amendments.rst) |
-| tests/ | pytest suites, tests/lclayout/ for the tests that run in .venv-lclayout, tests/cases/ for inputs written here and tests/fixtures/ for inputs taken from elsewhere |
+| tests/ | pytest suites, tests/lclayout/ for the tests that run in .venv-lclayout, tests/cases/ for inputs written here, tests/fixtures/ for inputs taken from elsewhere and tests/faults/ for the planted faults |
