@@ -7,6 +7,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+import json
+import math
+
 import klayout.db as db
 import pytest
 
@@ -71,9 +74,34 @@ def landings(pin, dbu):
 
 
 @pytest.fixture(scope="module")
-def pins(tmp_path_factory):
+def cells(tmp_path_factory):
     base = tmp_path_factory.mktemp("pin_off_track")
-    return {patched: pin_shape(build(base / str(patched), patched), "A") for patched in (False, True)}
+    return {patched: build(base / str(patched), patched) for patched in (False, True)}
+
+
+@pytest.fixture(scope="module")
+def pins(cells):
+    return {patched: pin_shape(gds, "A") for patched, gds in cells.items()}
+
+
+def nearest_by_hand(pin, dbu):
+    """Distance from the nearest track point to a landing centre that fits a box-shaped pin."""
+    rules = tomllib.loads((ROOT / "decks" / "rules" / "sg13g2_row.toml").read_text())
+    long, short = rules["landing"]["long"], rules["landing"]["short"]
+    pitch_x, pitch_y = rules["tracks"]["x_pitch"], rules["tracks"]["y_pitch"]
+    box = pin.bbox()
+    left, bottom, right, top = (value * dbu for value in (box.left, box.bottom, box.right, box.top))
+    best = math.inf
+    for width, height in ((long, short), (short, long)):
+        xs = (left + width / 2, right - width / 2)
+        ys = (bottom + height / 2, top - height / 2)
+        for column in range(math.floor(left / pitch_x) - 1, math.ceil(right / pitch_x) + 2):
+            for row in range(math.floor(bottom / pitch_y) - 1, math.ceil(top / pitch_y) + 2):
+                x, y = column * pitch_x, row * pitch_y
+                dx = max(xs[0] - x, 0.0, x - xs[1])
+                dy = max(ys[0] - y, 0.0, y - ys[1])
+                best = min(best, math.hypot(dx, dy))
+    return best
 
 
 def test_patch_says_it_is_a_test_bug():
@@ -89,3 +117,21 @@ def test_patched_pin_holds_no_landing(pins):
     pin, dbu = pins[True]
     assert not pin.is_empty()
     assert landings(pin, dbu) == []
+
+
+def test_deck_measures_the_patched_pin(cells, pins, tmp_path):
+    pin, dbu = pins[True]
+    assert pin.count() == 1 and next(pin.each()).is_box()
+    expected = nearest_by_hand(pin, dbu)
+
+    # the upright landing is nearer than the flat one, and off in both x and y
+    assert 0.03 < expected < 0.05
+    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    result = subprocess.run([sys.executable, "-m", "decks.template", "--gds", str(cells[True]), "--out", str(tmp_path)],
+                            cwd=ROOT, env=env, capture_output=True, text=True)
+    assert result.returncode == 1, result.stdout + result.stderr
+    cell = json.loads((tmp_path / "template.json").read_text())["cells"][CELL]
+    findings = cell["checks"]["signal_pins"]["findings"]
+    assert len(findings) == 1 and findings[0]["text"].startswith("pin A:")
+    assert findings[0]["measured"] == pytest.approx(expected, abs=1e-4)
+    assert cell["figures"]["worst_pin_offset_um"] == pytest.approx(expected, abs=1e-4)

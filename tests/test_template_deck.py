@@ -126,9 +126,10 @@ def test_case(main_run, case):
     _, report = main_run
     cell = report["cells"][case.name]
     states = {check: state["state"] for check, state in cell["checks"].items()}
+    # a misdrawn side edge may also show where the cell meets a kit neighbour
     if case.findings:
-        for check in case.findings:
-            assert states[check] == "findings", (check, cell["checks"])
+        assert with_findings(cell) - {"abutment"} == set(case.findings) - {"abutment"}, cell["checks"]
+        assert set(case.findings) <= with_findings(cell), cell["checks"]
     else:
         assert with_findings(cell) == set(), cell["checks"]
     for check in LEF_CHECKS:
@@ -387,3 +388,20 @@ def test_own_cell_is_clean(own_gds, tmp_path, name):
     assert with_findings(cell) == set()
     assert all(state["state"] == "clean" for state in cell["checks"].values())
     assert cell["figures"]["worst_pin_offset_um"] == 0.0
+
+
+# A finer database unit than the kit's
+
+def test_finer_database_unit(gds, tmp_path):
+    layout = db.Layout()
+    layout.read(str(gds))
+    options = db.SaveLayoutOptions()
+    options.dbu = layout.dbu / 2
+    fine = tmp_path / "fine.gds"
+    layout.write(str(fine), options)
+    result = deck("--gds", fine, "--cells", "base,pin_x_right", out=tmp_path / "out")
+    assert result.returncode == 1, result.stdout + result.stderr
+    cells = summary(tmp_path / "out")["cells"]
+    assert with_findings(cells["base"]) == set()
+    assert with_findings(cells["pin_x_right"]) == {"signal_pins"}
+    assert cells["pin_x_right"]["figures"]["worst_pin_offset_um"] == pytest.approx(template_cases.step(), abs=1e-6)

@@ -268,7 +268,8 @@ def cases():
         Case("width_step_wide", width=SITES * site() + grid, findings=("width",)),
         Case("width_step_narrow", width=SITES * site() - grid, findings=("width",)),
         Case("origin_one_site", shift=site(), findings=("width",)),
-        Case("origin_step", shift=grid, findings=("width",)),
+        # the whole cell moves with its origin, so pin A leaves its track too
+        Case("origin_step", shift=grid, findings=("width", "signal_pins")),
     ]
 
     # Move rail edges and ends with their pin shapes

@@ -123,22 +123,23 @@ The deck writes template.lyrdb (open it in KLayout's marker browser, one categor
 
 No kit cell fails height, width, keep-out or abutment. The figures are from the `make decks` run of this commit.
 
-`make deck-bench` times the deck and the kit's run_drc.py (one process, no density) one after the other over one GDS that holds all 84 kit cells. On this machine (8 cores) the deck took 4.3 s wall and 4.3 s CPU and the kit's DRC 105.6 s wall and 113.7 s CPU, so the deck needs about 4 % of the DRC's time. It is a benchmark and gates nothing.
+`make deck-bench` times the deck and the kit's run_drc.py (one process, no density) one after the other over one GDS that holds all 84 kit cells. Run on commit 028cc1d on 8 cores, the deck took 4.5 s wall and 4.5 s CPU and the kit's DRC 94.5 s wall and 102.4 s CPU, so the deck needs about 5 % of the DRC's time. It is a benchmark and gates nothing.
 
 ### Run times
 
-Measured by `bash .ci/run` on a clean clone of commit 2822c7a on 2026-12-19, with an empty HOME, on 8 cores:
+Measured by `bash .ci/run` on a clean clone of commit 028cc1d on 2026-12-19, with an empty HOME, on 8 cores:
 
 | Stage | Wall (s) | CPU, user + system (s) |
 |---|---|---|
-| venv (pip install) | 20.7 | 20.3 |
-| lclayout-env (pip install) | 60.6 | 59.5 |
-| layout, LEF, extraction | 3.4 | 4.8 |
-| ratio and widths | 0.8 | 2.5 |
-| lclayout-rules (one kit DRC run) | 35.4 | 36.5 |
-| lclayout (two cells, signoff's drc, lvs, abutment and lef) | 25.6 | 79.3 |
-| test: pytest (178 and 42 tests) and `signoff run signoff/clerva.toml` | 78.0 | 163.4 |
-| whole CI run | 230 | 372 |
+| venv (pip install) | 19.0 | 18.7 |
+| lclayout-env (pip install) | 47.9 | 47.0 |
+| layout, LEF, extraction | 3.1 | 4.6 |
+| ratio and widths | 0.8 | 2.2 |
+| decks (template deck on our two cells and the kit's 84) | 7.7 | 7.6 |
+| lclayout-rules (one kit DRC run) | 24.7 | 26.6 |
+| lclayout (two cells, signoff's drc, lvs, abutment and lef) | 23.9 | 70.3 |
+| test: pytest (409 and 42 tests) and `signoff run signoff/clerva.toml` with its fault | 98.6 | 192.0 |
+| whole CI run | 230 | 373 |
 
 The whole run's CPU is the sum of its timed stages, so it leaves out the apt-get step. Every stage is far inside its line of the plan's budget.
 
