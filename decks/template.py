@@ -318,6 +318,9 @@ class Deck:
         for layer in self.rules["keepout"]["layers"]:
             if layer not in self.rules["layers"]:
                 raise DeckError(f"rule file {rules_path}: keep-out layer {layer} is not in [layers]")
+        for layer in ("Activ", "Metal1"):
+            if layer not in self.rules["keepout"]["layers"]:
+                raise DeckError(f"rule file {rules_path}: keepout.layers lacks {layer}, whose space the abutment check uses")
         self.kit = common.kit_rules(self.rules["kit"]["rules"])
         self.space = {layer: common.kit_value(self.kit, rule)
                       for layer, rule in zip(self.rules["keepout"]["layers"], self.rules["keepout"]["space_rules"])}
@@ -699,7 +702,7 @@ class Deck:
                     else:
                         shift, junction = db.Trans(x1 - outline.left, 0), x1
                     placed = {layer: region.transformed(shift) for layer, region in theirs.items() if not layer.endswith("_label")}
-                    where = f"beside {neighbour} on its {order}, cell {orientation}"
+                    where = f"{neighbour} on the {order}, cell in {orientation}"
                     self.check_junction(name, ours, placed, junction, where, x0, x1,
                                         outline.left + shift.disp.x, outline.right + shift.disp.x)
         self.report.figure(name, "abutment_cases", len(self.neighbours) * 4)
@@ -721,16 +724,13 @@ class Deck:
             "pSD": [template.band(low, high, rules["pmos_implant"]["y"]), template.band(low, high, rules["substrate_tap"]["psd"])],
         }
         halves = {
-            "Metal1": math.ceil(self.space.get("Metal1", 0) / 2 / dbu - 1e-9),
-            "Activ": math.ceil(self.space.get("Activ", 0) / 2 / dbu - 1e-9),
+            "Metal1": math.ceil(self.space["Metal1"] / 2 / dbu - 1e-9),
+            "Activ": math.ceil(self.space["Activ"] / 2 / dbu - 1e-9),
             "NWell": template.u(rules["nwell"]["overhang"]),
             "pSD": min(template.u(rules["pmos_implant"]["overhang"]), template.u(rules["substrate_tap"]["psd_overhang"])),
         }
         for layer, boxes in expected.items():
-            half = halves[layer]
-            if half <= 0:
-                continue
-            zone = db.Region(window(half))
+            zone = db.Region(window(max(halves[layer], 1)))
             drawn = (ours[layer] + theirs[layer]).merged() & zone
             wanted = db.Region()
             for box in boxes:

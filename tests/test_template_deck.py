@@ -275,6 +275,8 @@ BAD = {
                                "keepout.space_rules"),
     "rules_unknown_space_rule": (["--gds", "{gds}", "--cells", "base", "--rules", "{dir}/unknown_space_rule.toml"],
                                  "M1_nokit"),
+    "rules_keepout_without_metal1": (["--gds", "{gds}", "--cells", "base", "--rules", "{dir}/keepout_without_metal1.toml"],
+                                     "keepout.layers lacks Metal1"),
     "cells_empty": (["--gds", "{gds}", "--cells", ""], "cell list"),
     "cells_comma": (["--gds", "{gds}", "--cells", ","], "cell list"),
     "cell_not_in_gds": (["--gds", "{gds}", "--cells", "base,nocell"], "nocell"),

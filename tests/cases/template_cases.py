@@ -537,6 +537,8 @@ def write_bad_inputs(folder):
         "nokit.toml": rule_text("kit", "rules", '"$PDK_ROOT/nokit/rules.json"').encode(),
         "short_space_rules.toml": rule_text("keepout", "space_rules", '["Act_b", "Gat_b", "Cnt_b"]').encode(),
         "unknown_space_rule.toml": rule_text("keepout", "space_rules", '["Act_b", "Gat_b", "Cnt_b", "M1_nokit"]').encode(),
+        "keepout_without_metal1.toml": (rule_text("keepout", "layers", '["Activ", "GatPoly", "Cont"]')
+                                        .replace('"Cnt_b", "M1_b"]', '"Cnt_b"]')).encode(),
         "other.sp": b"* no cell of ours\n.subckt other A VDD VSS\n.ends other\n.end\n",
     }
     paths = {}
