@@ -72,7 +72,7 @@ build/lclayout/trial.json: lctech/rules.py lctech/sg13g2_tech.py lctech/finish.p
 	$(MAKE) gds CELL="$(LCLAYOUT_CELLS)"
 	$(PYTHON) -m lctech.trial $(LCLAYOUT_CELLS) --out build/lclayout --report reports/lclayout.md
 
-# checking decks; the kit's paths stay as $$PDK_ROOT in the reports
+# checking decks; the kit's paths stay as $PDK_ROOT in the reports
 decks: template-deck
 
 template-deck: gds

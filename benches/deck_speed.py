@@ -1,7 +1,6 @@
 # Template deck against the kit's DRC
 
 import argparse
-import os
 import resource
 import subprocess
 import sys
@@ -10,8 +9,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-KIT_GDS = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
-RUN_DRC = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
+from decks.common import DeckError, input_file
+from lctech.confirm_rules import ConfirmError, drc_script
+
+KIT_GDS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 TOP = "deck_bench"
 GAP = 5.0
 
@@ -20,20 +21,10 @@ class BenchError(RuntimeError):
     pass
 
 
-def kit_path(relative):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    path = Path(root, relative)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    return path
-
-
 def build_gds(out):
     """Place every kit cell under one top cell, apart, so both tools read one GDS."""
     layout = db.Layout()
-    layout.read(str(kit_path(KIT_GDS)))
+    layout.read(str(input_file(KIT_GDS, "kit GDS")))
     cells = sorted(cell.name for cell in layout.top_cells())
     top = layout.create_cell(TOP)
     x = 0
@@ -79,7 +70,10 @@ def main(argv=None):
     print(f"deck-bench: template deck {deck_wall:.1f} s wall, {deck_cpu:.1f} s CPU", flush=True)
 
     # kit DRC, one process, no density
-    drc = ["python3", str(kit_path(RUN_DRC)), f"--path={gds}", f"--run_dir={out / 'drc'}", f"--topcell={TOP}",
+    script = drc_script()
+    if not script.is_file():
+        raise BenchError(f"the kit's run_drc.py is missing: {script}")
+    drc = ["python3", str(script), f"--path={gds}", f"--run_dir={out / 'drc'}", f"--topcell={TOP}",
            "--no_density", "--mp=1"]
     code, drc_wall, drc_cpu = timed(drc, out / "drc.log")
 
@@ -96,6 +90,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except BenchError as error:
+    except (BenchError, DeckError, ConfirmError) as error:
         print(f"deck-bench: {error}", flush=True)
         sys.exit(2)

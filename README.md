@@ -123,7 +123,7 @@ The deck writes template.lyrdb (open it in KLayout's marker browser, one categor
 
 No kit cell fails height, width, keep-out or abutment. The figures are from the `make decks` run of this commit.
 
-`make deck-bench` times the deck and the kit's run_drc.py (one process, no density) one after the other over one GDS that holds all 84 kit cells. Run on commit 028cc1d on 8 cores, the deck took 4.5 s wall and 4.5 s CPU and the kit's DRC 94.5 s wall and 102.4 s CPU, so the deck needs about 5 % of the DRC's time. It is a benchmark and gates nothing.
+`make deck-bench` times the deck and the kit's run_drc.py (one process, no density) one after the other over one GDS that holds all 84 kit cells. Run with the deck of commit d3efea8 on 8 cores, the deck took 4.9 s wall and 4.9 s CPU and the kit's DRC 97.4 s wall and 105.9 s CPU, so the deck needs about 5 % of the DRC's time. It is a benchmark and gates nothing.
 
 ### Run times
 
