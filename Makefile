@@ -4,6 +4,8 @@ CELLS := nand3_sym_1 nor3_sym_1
 CELL ?= $(CELLS)
 LCLAYOUT_CELLS := nand3_sym_1 nor3_sym_1
 TYPICAL := typ_1p20V_25C
+SLOW := slow_1p08V_125C
+RATIOS := build/ratio/$(TYPICAL).json,build/ratio/$(SLOW).json
 
 PYTHON3 ?= python3
 VENV := .venv
@@ -18,7 +20,7 @@ KIT := ihp-sg13g2/libs.ref/sg13g2_stdcell
 export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv lclayout-env gds lef extract ratio widths views decks template-deck deck-bench lclayout-rules lclayout lclayout-test test clean
+.PHONY: all venv lclayout-env gds lef extract ratio widths views decks template-deck sizing-deck sizing-example deck-bench lclayout-rules lclayout lclayout-test test clean
 
 all: views widths extract decks
 
@@ -55,6 +57,10 @@ extract: gds
 ratio: venv
 	$(PYTHON) -m benches.ratio.fit --out build/ratio
 
+# one fit writes every corner's file
+build/ratio/$(TYPICAL).json: | venv
+	$(PYTHON) -m benches.ratio.fit --out build/ratio
+
 widths: ratio
 	$(PYTHON) -m benches.ratio.widths --ratio build/ratio/$(TYPICAL).json
 
@@ -73,7 +79,7 @@ build/lclayout/trial.json: lctech/rules.py lctech/sg13g2_tech.py lctech/finish.p
 	$(PYTHON) -m lctech.trial $(LCLAYOUT_CELLS) --out build/lclayout --report reports/lclayout.md
 
 # checking decks; the kit's paths stay as $PDK_ROOT in the reports
-decks: template-deck
+decks: template-deck sizing-deck sizing-example
 
 template-deck: gds
 	for cell in $(CELL); do \
@@ -85,6 +91,25 @@ template-deck: gds
 	  --out build/decks/template/sg13g2_stdcell; test $$? -le 1
 	@mkdir -p reports/decks
 	cp build/decks/template/sg13g2_stdcell/template.md reports/decks/template_sg13g2_stdcell.md
+
+# sizing on our schematics and extracted netlists, then on the kit's CDL
+sizing-deck: extract build/ratio/$(TYPICAL).json
+	for cell in $(CELL); do \
+	  $(PYTHON) -m decks.sizing --netlist cells/$$cell/$$cell.cdl --cells $$cell --ratio $(RATIOS) \
+	    --policy cells/$$cell/policy.toml --out build/decks/sizing/$$cell || exit 1; \
+	  $(PYTHON) -m decks.sizing --netlist build/extracted/$$cell.spice --cells $$cell --ratio $(RATIOS) \
+	    --policy cells/$$cell/policy.toml --out build/decks/sizing/$$cell-extracted || exit 1; \
+	done
+	$(PYTHON) -m decks.sizing --netlist '$$PDK_ROOT/$(KIT)/cdl/sg13g2_stdcell.cdl' --ratio $(RATIOS) \
+	  --out build/decks/sizing/sg13g2_stdcell; test $$? -le 1
+	@mkdir -p reports/decks
+	cp build/decks/sizing/sg13g2_stdcell/sizing.md reports/decks/sizing_sg13g2_stdcell.md
+
+# worked example of the notes through the sizing calculator
+sizing-example: venv
+	$(PYTHON) -m decks.sizing_example --out build/decks/sizing_example/sizing_worked_example.md
+	@mkdir -p reports/decks
+	cp build/decks/sizing_example/sizing_worked_example.md reports/decks/sizing_worked_example.md
 
 # deck against the kit's DRC on the same GDS, timed one after the other
 deck-bench: venv

@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import os
+import shlex
 import sys
 import tomllib
 import traceback
@@ -36,6 +37,13 @@ def options(deck, keys, scope=None, argv=None):
         if scope and key in scope and values.get(key) is None:
             values[key] = str(scope[key])
     return values
+
+
+def command_line(deck, values):
+    """The deck's call as a python3 command, for the first line of its reports."""
+    words = [f"--{key} {shlex.quote(str(value))}" for key, value in values.items()
+             if value is not None and key != "out"]
+    return f"python3 -m decks.{deck} " + " ".join(words)
 
 
 def flag(value):
@@ -112,6 +120,8 @@ def conforms(value, kind):
         return isinstance(value, str) and value != ""
     if kind == "texts":
         return isinstance(value, list) and value and all(isinstance(part, str) and part for part in value)
+    if kind == "names":
+        return isinstance(value, list) and all(isinstance(part, str) and part for part in value)
     raise ValueError(kind)
 
 
@@ -123,6 +133,7 @@ def describe(kind):
         "layer": "a [layer, datatype] pair",
         "text": "a text",
         "texts": "a list of texts",
+        "names": "a list of texts, which may be empty",
     }[kind]
 
 

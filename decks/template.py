@@ -2,7 +2,6 @@
 
 import math
 import os
-import shlex
 import sys
 from pathlib import Path
 
@@ -764,8 +763,7 @@ def main(scope=None, argv=None):
         deck = Deck(values)
         report = deck.run()
         out = values.get("out") or OUT
-        command = "python3 -m decks.template " + " ".join(
-            f"--{key} {shlex.quote(str(value))}" for key, value in values.items() if value is not None and key != "out")
+        command = common.command_line(DECK, values)
         report.write(out, command)
         for cell in deck.cells:
             count = report.count(cell)

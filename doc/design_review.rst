@@ -21,7 +21,7 @@ Findings of the first review
      - The fitted ratio is 2.12 at typical and 1.89 at slow. nand3_sym_1 sized to policy at typical missed the 5 % limit by 11.4 % at slow.
      - high
      - The policy uses the typical ratio and binds at the typical corner only. The slow corner's K_N/K_P is reported without a limit.
-     - The ratio bench writes both corners (tests/test_ratio.py, ``make ratio``: r = 2.144 typical, 1.907 slow). The sizing_policy rows are locked to the typical corner. The sizing deck's tests come with line 4 (pending: plan:deck:sizing).
+     - The ratio bench writes both corners (tests/test_ratio.py, ``make ratio``: r = 2.144 typical, 1.907 slow). The sizing_policy rows are locked to the typical corner, and the sizing deck judges K_N/K_P with the typical ratio and prints the slow corner's beside it without a limit (README, Sizing deck: nand3_sym_1 at -0.21 % typical and 2.663 against 3 at slow). tests/test_sizing_deck.py holds the bench's slow figure to a hand calculation.
    * - 2
      - The hardening pair list was incomplete.
      - An adjacent opposite-type pair flipped a ring at 4.6 fC, and S1 with M3 of a flip-flop flipped at 15 to 36 fC while its pairs were 2.1 um apart.
@@ -57,7 +57,7 @@ Findings of the first review
      - DANTENNA and DPANTENNA devices in sg13g2_antennanp made the decks exit 2, so ``make`` failed.
      - medium
      - Device classes that are not analysed are listed in the rule file and reported per cell. A class in no list is still exit 2.
-     - Deck tests on sg13g2_antennanp, sg13g2_fill_1 and a netlist with a made-up device class (lines 4 and 5). Pending: plan:deck:sizing, plan:deck:hardening.
+     - The sizing deck's tests on a DANTENNA-only cell, a cell with MOS and a DANTENNA diode and a made-up device class (tests/test_sizing_deck.py), and its run on the kit's CDL, which names sg13g2_antennanp and the fill cells as not analysed (reports/decks/sizing_sg13g2_stdcell.md). The hardening deck's tests come with line 5. Pending: plan:deck:hardening.
    * - 8
      - The single-node critical-charge search never converged on a DICE cell.
      - No single node flipped at 500 fC, so each search ran to the top and reported 500 fC.
@@ -81,7 +81,7 @@ Findings of the first review
      - W_N of about 1.28 um does not fit the row's 1.04 um of NMOS.
      - medium
      - Two fingers per series NMOS and about 6 sites.
-     - The sizing deck's finger merge test (line 4) and the cell's datasheet (line 12). Pending: plan:cell:nand3_nm_1.
+     - The sizing deck's test of ``m`` and ``ng`` forms against plain parallel devices (tests/test_sizing_deck.py) and the cell's datasheet (line 12). Pending: plan:cell:nand3_nm_1.
    * - 12
      - Several issues held about two issues' work.
      - The first issue held the builder, the LEF writer, two clean cells, the ratio bench, CI and the sign-off set-up.
@@ -224,7 +224,7 @@ These held in the reviewer's cases. The two-chain rule stopped every clock-node 
 Review of the lclayout and deck work orders
 -------------------------------------------
 
-The shared design review of the four work orders (the lclayout technology file, the template deck and the two parts of the sizing deck) lists findings 14 to 18. This table keeps those that the lclayout work and the template deck answer. Findings 14 and 15 come with the sizing deck (order of work line 4).
+The shared design review of the four work orders (the lclayout technology file, the template deck and the two parts of the sizing deck) lists findings 14 to 18. This table keeps those that the lclayout work and the template deck answer. Findings 14 and 15 concern the Elmore estimate and the rise/fall prediction, the sizing deck's second part, and come with it.
 
 .. list-table::
    :header-rows: 1

@@ -25,7 +25,7 @@ Single steps have targets of their own. `make gds CELL=nand3_sym_1` draws one ce
 | `make ratio` | build/ratio/CORNER.json, K and V_T of sg13_lv_nmos and sg13_lv_pmos |
 | `make widths` | prints the width derivation of every cell from the typical corner's ratio |
 | `make views` | cells/CELL/CELL.lef, the committed copy |
-| `make decks` | build/decks/, and reports/decks/template_sg13g2_stdcell.md with the template deck's findings on the kit's library |
+| `make decks` | build/decks/, and in reports/decks/ the template and sizing decks' reports on the kit's library and the sizing deck's worked example |
 | `make deck-bench` | prints the time of the template deck and of the kit's DRC over the same GDS of all 84 kit cells |
 | `make lclayout-env` | .venv-lclayout, the environment for LibreCell's lclayout |
 | `make lclayout-rules` | reports/lclayout_rules.md and build/lclayout_rules/, the rule confirmation of the lclayout technology file |
@@ -65,7 +65,7 @@ Area, from signoff's lvs figures:
 
 The gates take the same area as the kit's and carry less gate width on each input (0.74 + 0.53 = 1.27 um on each input of nand3_sym_1 against 1.86 um in sg13g2_nand3_1). Their delay and energy are measured once the characteriser exists.
 
-Sign-off state: drc, lvs, pex, lef, original, abutment, logic, rebuilt, faults and lock pass for both cells, and so do the spec rows template_findings_nand3_sym_1 and template_findings_nor3_sym_1. The faults check plants the pin-off-track patch (tests/faults/pin_off_track_nand3_sym_1.patch) and sees the template row of nand3_sym_1 fail. The routed, liberty and arcs checks and the other spec rows are open, each with its reason in signoff/pending.
+Sign-off state: drc, lvs, pex, lef, original, abutment, logic, rebuilt, faults and lock pass for both cells, and so do the spec rows template_findings_CELL and sizing_policy_CELL of both. The faults check plants two patches. The pin-off-track patch (tests/faults/pin_off_track_nand3_sym_1.patch) makes the template row of nand3_sym_1 fail, and the W_N patch (tests/faults/wn_nand3_sym_1.patch), which cuts its three NMOS to 0.53 um in schematic and layout together so that LVS still passes, makes sizing_policy_nand3_sym_1 fail at 28.5 %. The routed, liberty and arcs checks and the other spec rows are open, each with its reason in signoff/pending.
 
 The schematic probes of the second review run apart from CI, because they take about 33 CPU-minutes (`.venv/bin/python -m benches.review.probe`, results in build/review/review.json). doc/design_review.rst gives their figures.
 
@@ -125,7 +125,56 @@ No kit cell fails height, width, keep-out or abutment. The figures are from the 
 
 `make deck-bench` times the deck and the kit's run_drc.py (one process, no density) one after the other over one GDS that holds all 84 kit cells. Run with the deck of commit d3efea8 on 8 cores, the deck took 4.9 s wall and 4.9 s CPU and the kit's DRC 97.4 s wall and 105.9 s CPU, so the deck needs about 5 % of the DRC's time. It is a benchmark and gates nothing.
 
-### Run times
+## Sizing deck
+
+decks/sizing.py checks the transistor sizing of NAND and NOR gates against each cell's declared policy. It reads a SPICE or CDL netlist (a schematic, an LVS netlist or the one that `signoff extract` writes) and the conductance ratio that `make ratio` measures. It runs in KLayout or in Python:
+
+```
+klayout -zz -r decks/sizing.py -rd netlist=LIB.cdl -rd ratio=TYP.json[,SLOW.json] [-rd policy=FILE] [-rd cells=A,B] [-rd rules=FILE] [-rd out=DIR] [-rd bench=1]
+python3 -m decks.sizing --netlist LIB.cdl --ratio TYP.json[,SLOW.json] [--policy FILE] [--cells A,B] [--rules FILE] [--out DIR] [--bench 1]
+```
+
+The netlist is read by klayout.db's SPICE reader. Transistors may be M lines with their model or X lines that call sg13_lv_nmos and sg13_lv_pmos as subcircuits, with `m` and `ng`, continuation lines and *.PININFO. A cell that calls other subcircuits is flattened. The ground and supply nets are the bulk nets of the NMOS and PMOS, so the deck needs no net names. Without `cells`, every subcircuit that no other one calls is a cell.
+
+The netlist is split into channel-connected stages. Each output of a stage has a pull-down and a pull-up network, which the deck reduces to series and parallel stacks. A device has K = K'(W/L), where K' is the fit of its type at that corner, W is the total width of its fingers and `m` counts parallel copies. A series stack has K = 1 / sum(1/K_i) and a parallel group the plain sum, which is the equivalent-inverter analysis of Static CMOS Logic Circuits, Section 4.4. The effective K of a network is that of its weakest conducting path, the least K over every input state in which the network conducts. The deck then names the stage from its truth table (inverter, NAND, NOR or complex) and gives K_N/K_P as the policies define it.
+
+| Stage | K_N/K_P | Equal delay | Equal noise margins |
+|---|---|---|---|
+| n-input NAND | n Kn_eff / Kp_eff | n | n^(3/2) |
+| n-input NOR | Kn_eff / (n Kp_eff) | 1/n | n^(-3/2) |
+
+With equal devices, n Kn_eff is the K of one series NMOS, so the figure is the notes' own K_N/K_P. With unequal devices it is the K of the equal stack that conducts as well as the weakest path.
+
+A policy is read from cells/CELL/policy.toml (network, inputs and policy, and kn_over_kp if given must agree with them), from one file for a whole library with a `[cell.NAME]` table for each cell, or from a path pattern with `{cell}` in it. The error is K_N/K_P at the judged corner over the policy value, less 1, in percent. decks/rules/sizing.toml names the judged corner (typ_1p20V_25C) and the limit, which is the specification's: within 5 %. Every other ratio file's K_N/K_P is printed beside it without a limit, because the ratio moves by about 11 % from typical to slow and no width ratio can follow it. A cell without a declared policy gets its K_N/K_P and its distance to each of the four policy values, and that is not a finding.
+
+| Check | Finding |
+|---|---|
+| policy | a NAND or NOR stage of the declared kind whose error is past the limit |
+| policy_match | no stage of the cell has the declared network and input count |
+| reduction | a network that does not reduce to series and parallel stacks (a bridge), which is never forced into a number |
+
+Stages that the deck does not reduce are listed by cell with the reason: pass stages (a transistor between two outputs, such as a transmission gate), stages where only one network reaches a supply (tie cells), and stages with more inputs than decks/rules/sizing.toml lets it enumerate. Device classes that the deck does not analyse (the kit's DANTENNA and DPANTENNA) are listed in the rule file and named on each cell that holds them. A class in no list is exit 2.
+
+The deck writes sizing.lyrdb (KLayout's marker browser, one category per check, each item naming the cell and stage), sizing.json with every stage and sizing.md into `out` (default build/decks/sizing/). It exits 0 when clean, 1 with findings and 2 when it cannot run: a missing, empty or garbled netlist, ratio, policy or rule file, no ratio file for the judged corner, an empty cell list or a named cell that is not in the netlist. As a signoff bench (`bench=1`) it takes one cell with a policy, prints `policy_error_pct` (the error's size), `kn_over_kp` and `kn_over_kp_CORNER` for the other ratio files, and exits 0. signoff/clerva.toml runs it so on each gate's extracted netlist, and the rows sizing_policy_CELL hold the error within 5 % at the typical corner.
+
+### Our gates and the kit's
+
+`make decks` runs the deck on the schematic and on the extracted netlist of each of our gates, which must be clean, and on the kit's sg13g2_stdcell CDL without policies. The figures below are from the `make decks` run of this commit with build/ratio from `make ratio`. The schematic and the extracted netlist give the same figures, because the extracted widths are the drawn ones.
+
+| Cell | Policy | K_N/K_P, typical | Error | K_N/K_P, slow (no limit) |
+|---|---|---|---|---|
+| nand3_sym_1 | equal delay, 3 | 2.994 | -0.21 % | 2.663 |
+| nor3_sym_1 | equal delay, 1/3 | 0.3350 | +0.51 % | 0.2980 |
+
+reports/decks/sizing_sg13g2_stdcell.md has the kit's table. It finds 28 NAND and 15 NOR stages in 43 of the 84 cells, besides 146 inverters and 41 complex stages (AOI, OAI, multiplexers and clocked inverters). Every plain NAND and NOR of the kit (sg13g2_nand2_1 to sg13g2_nand4_1, sg13g2_nor2_1 to sg13g2_nor4_2) has K_N/K_P between 1.38 and 1.47 whatever n is, so its fall slows with n in a NAND and its rise with n in a NOR. None of its NAND or NOR stages is within 5 % of any of the four policy values. The nearest to a policy is the reset NAND2 of the kit's flip-flops, at +7.2 % from equal delay. Five cells hold no transistor (sg13g2_antennanp, whose DANTENNA and DPANTENNA are not analysed, and the four fill cells). The flip-flops' transmission gates, which join two outputs, and the tie cells' one-sided stages are listed as not reduced. No kit stage is a bridge.
+
+If you pass the kit's cells a policy of your own (`-rd policy=FILE` with `[cell.sg13g2_nand3_1]` tables), the deck judges them as it judges ours.
+
+### Worked example
+
+`make decks` also runs the two-input NOR design example of Static CMOS Logic Circuits, Section 4.4 (0.6 um, 5 V, rise and fall at most 0.5 ns into 1 pF) through the deck and the calculator in decks/stacks.py, and writes reports/decks/sizing_worked_example.md beside the notes' own figures. The netlist, ratio and rule files of the example are in decks/examples/. It is a comparison and never a pass mark. Two differences stand out. The notes' widths (W_P = 28.56 um, W_N = 6.9 um) follow the rise-time formula of the general text, with (1 - alpha)^2 in the first term, and not the unsquared form printed in the example, which gives W_P = 28.24 um. The notes' K_peff = 7.4e-4 A/V^2 agrees with neither form (7.145e-4 and 7.059e-4) nor with their own W_P, which implies 7.14e-4. The calculator uses the general form and prints the example's beside it.
+
+## Run times
 
 Measured by `bash .ci/run` on a clean clone of commit 028cc1d on 2026-12-19, with an empty HOME, on 8 cores:
 
@@ -156,7 +205,7 @@ requirements.txt holds the Python packages that the project imports (klayout, nu
 | lctech/ | the lclayout technology file, its rule confirmation, the finishing step and the trial |
 | reports/ | generated reports that are committed: the rule confirmation, the lclayout trial and the decks' findings on the kit's library |
 | benches/ | ngspice benches: the conductance-ratio bench, benches/review/ with the schematic probes of the second review, and deck_speed.py behind `make deck-bench` |
-| decks/ | the checking decks (template.py so far), their shared module common.py, the LEF reader and the rule files in decks/rules/ |
+| decks/ | the checking decks (template.py and sizing.py so far), their shared module common.py, the stack calculator stacks.py, the LEF reader, the rule files in decks/rules/ and the worked example's inputs in decks/examples/ |
 | signoff/ | clerva.toml, the locked clerva.limits.toml and the list of open items |
 | doc/ | the design review table (design_review.rst) and the changes to the plan that followed it (plan_amendments.rst) |
 | tests/ | pytest suites, tests/lclayout/ for the tests that run in .venv-lclayout, tests/cases/ for inputs written here, tests/fixtures/ for inputs taken from elsewhere and tests/faults/ for the planted faults |
