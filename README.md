@@ -176,19 +176,19 @@ If you pass the kit's cells a policy of your own (`-rd policy=FILE` with `[cell.
 
 ## Run times
 
-Measured by `bash .ci/run` on a clean clone of commit 028cc1d on 2026-12-19, with an empty HOME, on 8 cores:
+Measured by `bash .ci/run` on a clean clone of commit 11f2246 on 2026-12-19, with an empty HOME, on 8 cores:
 
 | Stage | Wall (s) | CPU, user + system (s) |
 |---|---|---|
-| venv (pip install) | 19.0 | 18.7 |
-| lclayout-env (pip install) | 47.9 | 47.0 |
-| layout, LEF, extraction | 3.1 | 4.6 |
-| ratio and widths | 0.8 | 2.2 |
-| decks (template deck on our two cells and the kit's 84) | 7.7 | 7.6 |
-| lclayout-rules (one kit DRC run) | 24.7 | 26.6 |
-| lclayout (two cells, signoff's drc, lvs, abutment and lef) | 23.9 | 70.3 |
-| test: pytest (409 and 42 tests) and `signoff run signoff/clerva.toml` with its fault | 98.6 | 192.0 |
-| whole CI run | 230 | 373 |
+| venv (pip install) | 14.3 | 14.0 |
+| lclayout-env (pip install) | 46.2 | 45.4 |
+| layout, LEF, extraction | 2.5 | 3.9 |
+| ratio and widths | 0.7 | 2.3 |
+| decks (template and sizing decks on our two cells and the kit's 84, and the worked example) | 11.6 | 12.9 |
+| lclayout-rules (one kit DRC run) | 23.4 | 25.1 |
+| lclayout (two cells, signoff's drc, lvs, abutment and lef) | 23.2 | 76.1 |
+| test: pytest (485 and 42 tests) and `signoff run signoff/clerva.toml` with its two faults | 139.0 | 258.0 |
+| whole CI run | 264 | 441 |
 
 The whole run's CPU is the sum of its timed stages, so it leaves out the apt-get step. Every stage is far inside its line of the plan's budget.
 
