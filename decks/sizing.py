@@ -52,6 +52,7 @@ POLICY_TOLERANCE = 0.001
 GROUND = "<ground>"
 POWER = "<power>"
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
 INCLUDE = re.compile(r"""^\s*\.inc(?:lude)?\s+['"]?([^'"\s]+)""", re.IGNORECASE)
 
 
@@ -110,27 +111,45 @@ class Elements(db.NetlistSpiceReaderDelegate):
         return True
 
 
-def subcircuit_spellings(path, seen=None):
-    """Names of the .SUBCKT lines as written, followed through .include."""
+def scan_netlist(path, seen=None):
+    """Names of the .SUBCKT lines as written, followed through .include.
+
+    KLayout's reader skips a line it cannot read with a warning and takes a
+    file that ends inside a subcircuit, so both are caught here.
+    """
     seen = set() if seen is None else seen
     if path in seen:
         return {}
     seen.add(path)
     names = {}
+    inside = None
     try:
         text = path.read_text(errors="replace")
     except OSError as error:
         raise DeckError(f"netlist {path} cannot be read: {error}") from error
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped[0] in "*$;+":
+            continue
+        if not (stripped[0].isalpha() or stripped[0] == "."):
+            raise DeckError(f"netlist {path}, line {number}: cannot be read: {stripped[:40]!r}")
         match = SUBCKT.match(line)
         if match:
-            names.setdefault(match.group(1).upper(), match.group(1))
+            if inside is not None:
+                raise DeckError(f"netlist {path}, line {number}: .SUBCKT {match.group(1)} opens inside {inside}")
+            inside = match.group(1)
+            names.setdefault(inside.upper(), inside)
+            continue
+        if ENDS.match(line):
+            inside = None
             continue
         match = INCLUDE.match(line)
         if match:
             included = (path.parent / match.group(1)).resolve()
             if included.is_file():
-                names.update(subcircuit_spellings(included, seen))
+                names.update(scan_netlist(included, seen))
+    if inside is not None:
+        raise DeckError(f"netlist {path} ends inside .SUBCKT {inside}")
     return names
 
 
@@ -144,7 +163,7 @@ def read_netlist(path, device_names):
         netlist.read(str(path), db.NetlistSpiceReader(delegate))
     except RuntimeError as error:
         raise DeckError(f"netlist {path} cannot be read: {error}") from error
-    spellings = subcircuit_spellings(path)
+    spellings = scan_netlist(path)
     if not spellings:
         raise DeckError(f"netlist {path} has no .SUBCKT")
     return path, netlist, delegate.found, spellings

@@ -456,6 +456,8 @@ BAD = {
     "netlist_three_nodes": ({"netlist": "{dir}/garbled_nodes.sp"}, "garbled_nodes.sp"),
     "netlist_bad_value": ({"netlist": "{dir}/garbled_value.sp"}, ("garbled_value.sp", "MN0")),
     "netlist_text": ({"netlist": "{dir}/garbled_text.sp"}, "garbled_text.sp"),
+    "netlist_unterminated": ({"netlist": "{dir}/garbled_unterminated.sp"}, "garbled_unterminated.sp"),
+    "netlist_control_bytes": ({"netlist": "{dir}/garbled_bytes.sp"}, "garbled_bytes.sp"),
     "cell_not_in_netlist": ({"cells": "nand2_in_hi,nocell"}, "nocell"),
     "cells_comma": ({"cells": ","}, None),
     "ratio_missing": ({"ratio": "{dir}/ratio/missing.json"}, "missing.json"),

@@ -313,6 +313,13 @@ def bad_files():
         "garbled_value.sp": deck_text("a width that is no number", [
             *header("nand2_in_hi", "AB"), "MN0 Y A N1 VSS sg13_lv_nmos w=wide l=0.13u", ".ENDS"]),
         "garbled_text.sp": "this is not a netlist\n",
+        "garbled_unterminated.sp": "\n".join([
+            "* a netlist cut off inside its subcircuit", *header("nand2_in_hi", "AB"),
+            mos("N0", "Y", "A", "N1", "nmos", 1.0), ""]),
+        "garbled_bytes.sp": deck_text("a line of control bytes", [
+            *header("nand2_in_hi", "AB"), mos("N0", "Y", "A", "N1", "nmos", 1.0), "\x01\x02 noise",
+            mos("N1", "N1", "B", "VSS", "nmos", 1.0), mos("P0", "Y", "A", "VDD", "pmos", 1.0),
+            mos("P1", "Y", "B", "VDD", "pmos", 1.0), ".ENDS"]),
         "ratio_garbled.json": '{"corner": "typ_1p20V_25C", "nmos": {"k_square_a_per_v2": 2.0e-4,\n',
         "ratio_no_k_square.json": ratio(TYPICAL, drop=("nmos", "k_square_a_per_v2")),
         "ratio_negative.json": ratio(TYPICAL, pmos=-1.0e-4),
