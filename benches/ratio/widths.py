@@ -9,6 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from decks.stacks import NETWORKS, POLICIES, policy_value
 from layout.rules import RuleFileError, rule
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -16,8 +17,6 @@ CELLS = ROOT / "cells"
 RATIO = Path("build/ratio/typ_1p20V_25C.json")
 
 DEVICE_TYPES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
-NETWORKS = ("nand", "nor")
-POLICIES = ("equal_delay", "equal_noise_margin")
 KEPT = ("nmos", "pmos")
 POLICY_KEYS = ("cell", "counterpart", "network", "inputs", "policy", "kn_over_kp", "kept", "kept_width_um")
 POLICY_TOLERANCE = 0.001
@@ -35,12 +34,6 @@ class Device:
     width_um: float
     multiplier: int
     fingers: int
-
-
-def policy_value(network, inputs, policy):
-    exponent = 1.0 if policy == "equal_delay" else 1.5
-    value = inputs ** exponent
-    return value if network == "nand" else 1.0 / value
 
 
 def check_policy(policy, source="policy"):
