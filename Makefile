@@ -20,7 +20,7 @@ KIT := ihp-sg13g2/libs.ref/sg13g2_stdcell
 export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv lclayout-env gds lef extract ratio widths views decks template-deck sizing-deck sizing-example deck-bench lclayout-rules lclayout lclayout-test test clean
+.PHONY: all venv lclayout-env gds lef extract ratio widths views decks template-deck sizing-deck sizing-example deck-bench lclayout-rules lclayout lclayout-test study reports test clean
 
 all: views widths extract decks
 
@@ -120,12 +120,29 @@ lclayout-test:
 	@test -x $(LCPYTHON) || { echo "lclayout-test: $(LCPYTHON) is missing, run make lclayout-env"; exit 1; }
 	PYTHONPATH=$(CURDIR) $(TIMER) $(LCPYTHON) -m pytest tests/lclayout -q
 
+# study tables from the gate benches and the sizing deck's JSON
+STUDY_CELLS := nand3_sym_1 nor3_sym_1
+STUDY_BENCHES := $(addprefix risefall_,$(STUDY_CELLS)) $(addprefix vth_,$(STUDY_CELLS))
+# signoff names the run folder after the benches joined by +, cut at 80 characters
+STUDY_RUN := build/signoff/clerva.sim.$(shell echo $(STUDY_BENCHES) | tr ' ' + | cut -c1-80)
+
+# a missed binding row makes signoff sim exit 1, and the tables list it as a miss
+study: sizing-deck
+	$(TIMER) $(SIGNOFF) sim $(CONFIG) $(STUDY_BENCHES); test $$? -le 1
+	$(PYTHON) -m benches.study.tables --values $(STUDY_RUN)/spec/values.csv --sizing build/decks/sizing \
+	  --config $(CONFIG) --out build/study
+
+reports:
+	@test -n "$$(ls build/study/*.md 2>/dev/null)" || { echo "reports: build/study holds no tables, run make study"; exit 1; }
+	@mkdir -p reports/study
+	cp build/study/*.md reports/study/
+
 # committed views
 views: lef
 	for cell in $(CELL); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
 
 # tests and sign-off
-test: venv lclayout-env lef ratio extract lclayout-rules lclayout
+test: venv lclayout-env lef ratio extract lclayout-rules lclayout study
 	@echo "== pytest"
 	$(TIMER) $(PYTHON) -m pytest tests -q --ignore=tests/lclayout
 	@echo "== pytest in $(LCVENV)"

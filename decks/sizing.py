@@ -30,6 +30,7 @@ KEYS = {
     "rules": "sizing rule file (default: decks/rules/sizing.toml)",
     "out": f"report folder (default: {OUT})",
     "bench": "1 to print figures for signoff and exit 0",
+    "parasitics": "required to stop when a cell has no wiring capacitance (default: device capacitance alone)",
 }
 
 CHECKS = {
@@ -46,13 +47,16 @@ REQUIRED = {
     "classes.not_analysed": "names",
     "classes.wiring": "names",
     "stages.max_inputs": "positive",
+    "prediction.load_ff": "positive",
 }
 
 POLICY_TOLERANCE = 0.001
+NO_WIRING = "no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone"
 GROUND = "<ground>"
 POWER = "<power>"
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
+VALUE = re.compile(r"^[+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?(?:meg|mil|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
 INCLUDE = re.compile(r"""^\s*\.inc(?:lude)?\s+['"]?([^'"\s]+)""", re.IGNORECASE)
 
 
@@ -62,6 +66,7 @@ class Element:
     model: str
     nets: list
     params: dict
+    value: float = None
 
 
 @dataclass
@@ -78,6 +83,12 @@ class Stage:
     policy_error_pct: float = None
     distance_pct: dict = None
     reason: str = ""
+    input_names: list = None
+    enabling: str = None
+    prediction: dict = None
+    thresholds: dict = None
+    pull_down_tree: object = None
+    pull_up_tree: object = None
 
     def summary(self):
         return {
@@ -93,6 +104,10 @@ class Stage:
             "policy_error_pct": self.policy_error_pct,
             "distance_pct": self.distance_pct,
             "reason": self.reason,
+            "input_names": self.input_names,
+            "enabling": self.enabling,
+            "prediction": self.prediction,
+            "thresholds": self.thresholds,
         }
 
 
@@ -106,7 +121,7 @@ class Elements(db.NetlistSpiceReaderDelegate):
 
     def element(self, circuit, letter, name, model, value, nets, params):
         key = model.lower() if model else letter.upper()
-        entry = Element(letter.upper() + name, key, [net.expanded_name() for net in nets], dict(params))
+        entry = Element(letter.upper() + name, key, [net.expanded_name() for net in nets], dict(params), value)
         self.found.setdefault(circuit.name, []).append(entry)
         return True
 
@@ -127,7 +142,8 @@ def scan_netlist(path, seen=None):
         text = path.read_text(errors="replace")
     except OSError as error:
         raise DeckError(f"netlist {path} cannot be read: {error}") from error
-    for number, line in enumerate(text.splitlines(), 1):
+    lines = text.splitlines()
+    for number, line in enumerate(lines, 1):
         stripped = line.strip()
         if not stripped or stripped[0] in "*$;+":
             continue
@@ -143,6 +159,8 @@ def scan_netlist(path, seen=None):
         if ENDS.match(line):
             inside = None
             continue
+        if stripped[0] in "cC":
+            check_capacitor(path, number, stripped, lines[number:])
         match = INCLUDE.match(line)
         if match:
             included = (path.parent / match.group(1)).resolve()
@@ -151,6 +169,17 @@ def scan_netlist(path, seen=None):
     if inside is not None:
         raise DeckError(f"netlist {path} ends inside .SUBCKT {inside}")
     return names
+
+
+def check_capacitor(path, number, line, following):
+    """A capacitor's value must be a plain number, which KLayout would otherwise read in part (1.2.3f as 1.2)."""
+    words = line.split()
+    for more in following:
+        if not more.strip().startswith("+"):
+            break
+        words += more.strip()[1:].split()
+    if len(words) < 4 or not VALUE.match(words[3]):
+        raise DeckError(f"netlist {path}, line {number}: capacitor value cannot be read: {line[:60]!r}")
 
 
 def read_netlist(path, device_names):
@@ -179,7 +208,8 @@ def flatten(circuit, found, defined, nets=None, prefix="", depth=0):
             return name
         return nets.get(name) or prefix + name
 
-    elements = [Element(prefix + element.name, element.model, [outer(net) for net in element.nets], element.params)
+    elements = [Element(prefix + element.name, element.model, [outer(net) for net in element.nets], element.params,
+                        element.value)
                 for element in found.get(circuit.name, [])]
     for call in circuit.each_subcircuit():
         called = call.circuit_ref()
@@ -198,7 +228,15 @@ def flatten(circuit, found, defined, nets=None, prefix="", depth=0):
 
 # Inputs
 
+PHYSICS = {
+    "vt_v": "threshold voltage",
+    "c_diffusion_f_per_um": "diffusion capacitance per um",
+    "c_gate_f_per_um": "gate capacitance per um",
+}
+
+
 def read_ratios(value, rules):
+    """K of one square per device class, and V_DD, V_T and capacitance per type, for every corner."""
     files = common.name_list(value, "ratio file")
     if not files:
         raise DeckError("no ratio file given")
@@ -211,7 +249,11 @@ def read_ratios(value, rules):
             raise DeckError(f"ratio file {path} cannot be read: {error}") from error
         if not isinstance(data, dict) or not isinstance(data.get("corner"), str) or not data["corner"]:
             raise DeckError(f"ratio file {path} names no corner")
+        vdd = data.get("vdd_v")
+        if not common.is_number(vdd) or vdd <= 0:
+            raise DeckError(f"ratio file {path}: vdd_v = {vdd!r} is not a positive number")
         devices = {}
+        physics = {"vdd": float(vdd)}
         for kind in ("nmos", "pmos"):
             entry = data.get(kind)
             if not isinstance(entry, dict):
@@ -223,9 +265,19 @@ def read_ratios(value, rules):
             if not common.is_number(k_square) or k_square <= 0:
                 raise DeckError(f"ratio file {path}: {kind} k_square_a_per_v2 = {k_square!r} is not a positive number")
             devices[device.lower()] = (kind, float(k_square))
+
+            # threshold and capacitance of the type
+            figures = {}
+            for key, what in PHYSICS.items():
+                number = entry.get(key)
+                if not common.is_number(number) or number < 0 or (key == "vt_v" and not 0 < number < vdd):
+                    raise DeckError(f"ratio file {path}: {kind} {key} = {number!r} is not a usable {what}")
+                figures[key] = float(number)
+            physics[kind] = {"vt": figures["vt_v"], "c_diffusion": figures["c_diffusion_f_per_um"],
+                             "c_gate": figures["c_gate_f_per_um"]}
         if data["corner"] in corners:
             raise DeckError(f"ratio files {corners[data['corner']]['path']} and {path} are both for {data['corner']}")
-        corners[data["corner"]] = {"path": str(path), "devices": devices}
+        corners[data["corner"]] = {"path": str(path), "devices": devices, "physics": physics}
 
     judged = rules["policy"]["corner"]
     if judged not in corners:
@@ -245,7 +297,8 @@ def read_ratios(value, rules):
                                     f"but the rule file lists it as {kind}")
                 k_square[corner][model.lower()] = found[1]
     order = [judged] + [corner for corner in corners if corner != judged]
-    return order, k_square, [corners[corner]["path"] for corner in order]
+    physics = {corner: corners[corner]["physics"] for corner in order}
+    return order, k_square, physics, [corners[corner]["path"] for corner in order]
 
 
 def policy_entry(entry, source):
@@ -318,16 +371,19 @@ def read_policies(value, cells):
 # Stages
 
 class Cell:
-    def __init__(self, name, elements, ports, rules, corners, k_square):
+    def __init__(self, name, elements, ports, rules, corners, k_square, physics):
         self.name = name
         self.ports = set(ports)
         self.rules = rules
         self.corners = corners
         self.k_square = k_square
+        self.physics = physics
+        self.load = rules["prediction"]["load_ff"] * 1e-15
         self.classes = {kind: {model.lower() for model in rules["classes"][kind]} for kind in rules["classes"]}
         self.transistors = []
         self.skipped = {}
         self.wiring = 0
+        self.wire_capacitance = {}
         self.sort(elements)
 
     def sort(self, elements):
@@ -342,11 +398,22 @@ class Cell:
                 self.skipped[model] += 1
             elif model.upper() in {name.upper() for name in self.classes["wiring"]}:
                 self.wiring += 1
+                self.capacitor(element)
             else:
                 unknown.setdefault(model, element.name)
         if unknown:
             listed = ", ".join(f"{model} ({name})" for model, name in sorted(unknown.items()))
             raise DeckError(f"cell {self.name} has device classes in no list of the rule file: {listed}")
+
+    def capacitor(self, element):
+        value = element.value
+        if len(element.nets) != 2 or not common.is_number(value) or value < 0:
+            raise DeckError(f"cell {self.name}: capacitor {element.name} cannot be read "
+                            f"({len(element.nets)} nets, value {value!r})")
+        first, second = element.nets
+        if first != second:
+            for net in (first, second):
+                self.wire_capacitance[net] = self.wire_capacitance.get(net, 0.0) + float(value)
 
     def transistor(self, element):
         if len(element.nets) != 4:
@@ -416,6 +483,149 @@ class Cell:
                 result.append(self.stage(output, devices))
         return sorted(result, key=lambda stage: stage.output)
 
+    # Node capacitance
+
+    def node_capacitance(self, net, corner):
+        """Wiring, diffusion and gate capacitance on a net, and the load on a port."""
+        total = self.wire_capacitance.get(net, 0.0)
+        for kind, (device, drain, source, _) in self.transistors:
+            width_um = device.width * device.multiplier * 1e6
+            figures = self.physics[corner][kind]
+            total += figures["c_diffusion"] * width_um * ((drain == net) + (source == net))
+            total += figures["c_gate"] * width_um * (device.gate == net)
+        if net in self.ports:
+            total += self.load
+        return total
+
+    # Step-input delay of one edge
+
+    def edge(self, devices, kind, output, switching, enabling, corner):
+        """Uncorrected and Elmore-corrected 50 % delay of the edge that network `kind` drives.
+
+        The switching inputs move from the level that turns the network off to
+        the one that turns it on, and every other input rests at `enabling`.
+        """
+        physics = self.physics[corner]
+        vdd = physics["vdd"]
+        other = "pmos" if kind == "nmos" else "nmos"
+        rail_nets, other_nets = (self.ground, self.power) if kind == "nmos" else (self.power, self.ground)
+        rail, other_rail = "<rail>", "<other rail>"
+        on_level = 1 if kind == "nmos" else 0
+
+        def level(net, final):
+            if net in self.power:
+                return 1
+            if net in self.ground:
+                return 0
+            if net in switching:
+                return on_level if final else 1 - on_level
+            return enabling
+
+        def node(net):
+            return rail if net in rail_nets else other_rail if net in other_nets else net
+
+        def conducting(final):
+            found = []
+            for device_kind, (device, drain, source, _) in devices:
+                if (level(device.gate, final) == 1) == (device_kind == "nmos"):
+                    ends = (node(drain), node(source))
+                    if ends[0] != ends[1]:
+                        found.append((device_kind, device, ends))
+            return found
+
+        def reach(start, links, stop=()):
+            seen, frontier = {start}, [start]
+            while frontier:
+                here = frontier.pop()
+                if here in stop and here != start:
+                    continue
+                for first, second in links:
+                    for near, far in ((first, second), (second, first)):
+                        if near == here and far not in seen:
+                            seen.add(far)
+                            frontier.append(far)
+            return seen
+
+        final = conducting(True)
+        links = [ends for _, _, ends in final]
+        component = reach(output, links, stop=(rail,))
+        if other_rail in component:
+            raise ValueError(f"both networks conduct onto {output}")
+        if rail not in component:
+            raise ValueError(f"the {kind} network does not conduct onto {output}")
+
+        # which inner nodes move, and how far
+        on_rail = reach(rail, [ends for device_kind, _, ends in final if device_kind == kind], stop=(output,))
+        held = reach(rail, [ends for _, _, ends in conducting(False)], stop=(output,))
+        touching_other = {end for device_kind, _, ends in final if device_kind == other for end in ends}
+        alpha = physics[kind]["vt"] / vdd
+        alpha_other = physics[other]["vt"] / vdd
+        charges = {output: self.node_capacitance(output, corner)}
+        for net in component - {output, rail}:
+            if net in held:
+                share = 0.0
+            elif net in on_rail:
+                share = 1.0 - alpha
+            elif net in touching_other:
+                share = 1.0 - alpha_other
+            else:
+                share = 1.0
+            charges[net] = self.node_capacitance(net, corner) * share
+
+        # R = 1/(K V_DD) makes R C the notes' tau = C_L / (K_eff V_DD), so the delay is tau times the bracket
+        resistors = [(ends[0], ends[1], 1.0 / (device.conductance(self.k_square[corner]) * vdd))
+                     for _, device, ends in final if set(ends) <= component]
+        tau = stacks.elmore(resistors, charges, output, rail)
+        lumped = stacks.transfer_resistance(resistors, output, rail)[output] * charges[output]
+        factor = stacks.propagation_factor(alpha)
+        return {"t": factor * tau, "t_uncorrected": factor * lumped, "tau": tau}
+
+    def predict(self, stage, devices, inputs, high, low):
+        """Rise and fall of each input alone and of all inputs together, and the switching thresholds."""
+        enabling = 1 if stage.kind == "nand" else 0
+        cases = [(name, {name}) for name in inputs] + [(None, set(inputs))]
+        stage.input_names = list(inputs)
+        stage.enabling = "high" if enabling else "low"
+        stage.prediction, stage.thresholds = {}, {}
+        for corner in self.corners:
+            physics = self.physics[corner]
+            entry = {"vdd_v": physics["vdd"], "load_f": self.load if stage.output in self.ports else 0.0,
+                     "wiring": bool(self.wire_capacitance), "inputs": {}}
+            levels = {"v1_v": {}, "form": "general"}
+            if stage.kind == "nor":
+                levels["v1_printed_v"] = {}
+            for name, switching in cases:
+                fall = self.edge(devices, "nmos", stage.output, switching, enabling, corner)
+                rise = self.edge(devices, "pmos", stage.output, switching, enabling, corner)
+                edges = {
+                    "t_plh_s": rise["t"], "t_phl_s": fall["t"],
+                    "t_plh_uncorrected_s": rise["t_uncorrected"], "t_phl_uncorrected_s": fall["t_uncorrected"],
+                    "tau_rise_s": rise["tau"], "tau_fall_s": fall["tau"],
+                    "ratio": rise["t"] / fall["t"], "ratio_uncorrected": rise["t_uncorrected"] / fall["t_uncorrected"],
+                }
+
+                # equivalent inverter with the switching inputs mid-swing
+                resting = set(inputs) - switching
+                ones = high | switching | (resting if enabling else set())
+                zeros = low | switching | (set() if enabling else resting)
+                kn = stacks.conductance(stage.pull_down_tree, self.k_square[corner], ones)
+                kp = stacks.conductance(stage.pull_up_tree, self.k_square[corner], zeros)
+                arguments = (physics["nmos"]["vt"], physics["pmos"]["vt"], physics["vdd"], kn, kp)
+                general = stacks.switching_threshold(*arguments)
+                printed = stacks.switching_threshold(*arguments, form="nor_page")
+                if name is None:
+                    entry["all"] = edges
+                    levels["vn_v"] = general
+                    if stage.kind == "nor":
+                        levels["vn_printed_v"] = printed
+                else:
+                    entry["inputs"][name] = edges
+                    levels["v1_v"][name] = general
+                    if stage.kind == "nor":
+                        levels["v1_printed_v"][name] = printed
+            stage.prediction[corner] = entry
+            stage.thresholds[corner] = levels
+
     def network(self, devices, kind, output):
         rail, token = (self.ground, GROUND) if kind == "nmos" else (self.power, POWER)
         edges = []
@@ -430,6 +640,7 @@ class Cell:
         pull_down, down_state = self.network(devices, "nmos", output)
         pull_up, up_state = self.network(devices, "pmos", output)
         stage = Stage(output, "complex")
+        stage.pull_down_tree, stage.pull_up_tree = pull_down, pull_up
         stage.pull_down = stacks.describe(pull_down) if pull_down else down_state
         stage.pull_up = stacks.describe(pull_up) if pull_up else up_state
         if "bridge" in (down_state, up_state):
@@ -503,6 +714,10 @@ class Cell:
             for policy in stacks.POLICIES:
                 value = stacks.policy_value(network, count, policy)
                 stage.distance_pct[f"{network}_{policy}"] = (judged / value - 1.0) * 100.0
+        try:
+            self.predict(stage, devices, inputs, high, low)
+        except ValueError as error:
+            raise DeckError(f"cell {self.name}, stage {output}: no delay prediction: {error}") from error
         return stage
 
 
@@ -544,6 +759,8 @@ class SizingReport(common.Report):
                 row += [f"{distance[key]:+.1f}" for key in
                         ("nand_equal_delay", "nand_equal_noise_margin", "nor_equal_delay", "nor_equal_noise_margin")]
                 lines.append("| " + " | ".join(row) + " |")
+        lines += self.prediction_lines()
+        lines += self.threshold_lines()
         others = []
         for name, entry in self.cells.items():
             kinds = [stage["kind"] for stage in entry["stages"]]
@@ -579,13 +796,74 @@ class SizingReport(common.Report):
         return "\n".join(lines).rstrip() + "\n"
 
 
+    def gates(self):
+        for name, entry in self.cells.items():
+            for stage in entry["stages"]:
+                if stage["kind"] in stacks.NETWORKS and stage["prediction"]:
+                    yield name, entry, stage
+
+    def prediction_lines(self):
+        rows = []
+        for name, entry, stage in self.gates():
+            capacitance = "device and wiring" if entry.get("wiring") else "device only"
+            for corner, figures in stage["prediction"].items():
+                by_input = figures["inputs"]
+                corrected = ", ".join(f"{pin} {edges['ratio']:.3f}" for pin, edges in by_input.items())
+                plain = ", ".join(f"{pin} {edges['ratio_uncorrected']:.3f}" for pin, edges in by_input.items())
+                taus = ", ".join(f"{pin} {edges['tau_rise_s'] * 1e12:.1f}/{edges['tau_fall_s'] * 1e12:.1f}"
+                                 for pin, edges in by_input.items())
+                delays = ", ".join(f"{pin} {edges['t_plh_s'] * 1e12:.1f}/{edges['t_phl_s'] * 1e12:.1f}"
+                                   for pin, edges in by_input.items())
+                rows.append(f"| {name} | {stage['output']} | {corner} | {capacitance} | {taus} | {delays} | "
+                            f"{corrected} | {figures['all']['ratio']:.3f} | {plain} |")
+        if not rows:
+            return []
+        load = self.inputs["load_ff"]
+        return ["", "## Rise/fall prediction", "",
+                "Step-input delays to 50 % (Static CMOS Logic Circuits, Section 4.4) with each input switching alone "
+                f"and the others at their enabling level, into {load:g} fF on each output port. The Elmore estimate "
+                "adds the charge of every inner node that moves, each device taken as R = 1/(K V_DD). The judged "
+                "figure is the corrected ratio t_pLH/t_pHL. The uncorrected ratio takes the output node alone.",
+                "",
+                "| Cell | Output | Corner | Capacitance | Elmore tau rise/fall (ps) | t_pLH/t_pHL (ps) | Ratio | "
+                "All inputs | Uncorrected |",
+                "|---|---|---|---|---|---|---|---|---|", *rows, ""]
+
+    def threshold_lines(self):
+        rows = []
+        nor_page = False
+        for name, _, stage in self.gates():
+            for corner, levels in stage["thresholds"].items():
+                values = levels["v1_v"]
+                if len({round(value, 6) for value in values.values()}) == 1:
+                    one = f"{next(iter(values.values())):.3f} (each input)"
+                else:
+                    one = ", ".join(f"{pin} {value:.3f}" for pin, value in values.items())
+                printed = ""
+                if "vn_printed_v" in levels:
+                    nor_page = True
+                    printed_values = sorted({round(value, 6) for value in levels["v1_printed_v"].values()})
+                    printed = ", ".join(f"{value:.3f}" for value in printed_values) + f" / {levels['vn_printed_v']:.3f}"
+                rows.append(f"| {name} | {stage['output']} | {corner} | {one} | {levels['vn_v']:.3f} | {printed} |")
+        if not rows:
+            return []
+        lines = ["## Switching thresholds", "",
+                 "V_1 switches one input with the others at their enabling level, and V_n switches every input "
+                 "together (Static CMOS Logic Circuits, Section 4.4), from each corner's K and V_T. The deck uses "
+                 "V_DD + V_TP with V_TP negative."]
+        if nor_page:
+            lines[-1] += " The NOR page of the notes prints V_DD - V_TP, whose V_1 / V_n stand in the last column."
+        return lines + ["", "| Cell | Output | Corner | V_1 (V) | V_n (V) | NOR page form (V) |",
+                        "|---|---|---|---|---|---|", *rows]
+
+
 # Deck
 
 class Deck:
     def __init__(self, values):
         rules = values.get("rules") or str(RULES)
         self.rules = common.read_rules(rules, REQUIRED)
-        self.corners, self.k_square, ratio_paths = read_ratios(values.get("ratio"), self.rules)
+        self.corners, self.k_square, self.physics, ratio_paths = read_ratios(values.get("ratio"), self.rules)
         device_names = self.rules["classes"]["nmos"] + self.rules["classes"]["pmos"] + self.rules["classes"]["not_analysed"]
         self.path, self.netlist, self.found, spellings = read_netlist(values.get("netlist"), device_names)
         self.defined = set(spellings)
@@ -600,6 +878,10 @@ class Deck:
         if missing:
             raise DeckError(f"netlist {self.path} has no subcircuit {', '.join(missing)}")
         self.cells = [spellings[name.upper()] for name in names]
+        parasitics = values.get("parasitics")
+        if parasitics not in (None, "", "device", "required"):
+            raise DeckError(f"parasitics = {parasitics!r} is neither device nor required")
+        self.parasitics = parasitics == "required"
         self.policies = read_policies(values.get("policy"), self.cells)
 
         self.report = SizingReport(DECK, CHECKS)
@@ -609,6 +891,7 @@ class Deck:
             "corners": self.corners,
             "policy": values.get("policy"),
             "limit_pct": self.rules["policy"]["limit_pct"],
+            "load_ff": self.rules["prediction"]["load_ff"],
             "rules": rules,
         }
 
@@ -619,9 +902,12 @@ class Deck:
             elements = flatten(circuit, self.found, self.defined)
             ports = [pin.name() for pin in circuit.each_pin()]
             try:
-                cell = Cell(name, elements, ports, self.rules, self.corners, self.k_square)
+                cell = Cell(name, elements, ports, self.rules, self.corners, self.k_square, self.physics)
             except DeckError as error:
                 raise DeckError(f"netlist {self.path}: {error}") from error
+            if self.parasitics and cell.transistors and not cell.wire_capacitance:
+                raise DeckError(f"netlist {self.path}: cell {name} has no wiring capacitance, "
+                                "and parasitics = required")
             self.judge(name, cell)
         return self.report
 
@@ -640,6 +926,9 @@ class Deck:
             return
         if cell.skipped:
             self.report.note(name, f"{skipped} devices not analysed")
+        entry["wiring"] = bool(cell.wire_capacitance)
+        if not cell.wire_capacitance:
+            self.report.note(name, NO_WIRING)
 
         try:
             stages = cell.stages()
@@ -648,6 +937,7 @@ class Deck:
                 self.report.not_checked(name, check, str(error))
             self.report.note(name, str(error))
             return
+        entry["supplies"] = {"ground": sorted(cell.ground), "power": sorted(cell.power)}
         for stage in stages:
             if stage.kind == "bridge":
                 self.report.finding(name, "reduction", f"stage {stage.output}: {stage.reason}")

@@ -270,7 +270,7 @@ def page(devices, deck, table, rounded, command):
         "The calculator in `decks/stacks.py` takes the general form unless told otherwise, which squares "
         "(1 - α) in the first term as the transient section of the same notes does. The example writes "
         "(α_P - 0.1)/(1 - α_P) unsquared, and its column is printed beside the general one only. "
-        "The sizing deck itself judges K_N/K_P and computes no delay.",
+        "The sizing deck's own delays are 50 % delays and take no part in this page.",
         "",
         "This page is a comparison of the notes with the calculator and never a pass mark. "
         "No limit applies to the difference column.",

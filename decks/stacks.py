@@ -207,3 +207,89 @@ def step_delay(load, k_eff, vdd, alpha, form="general"):
 def k_for_delay(load, delay, vdd, alpha, form="general"):
     """K_eff that gives `delay`, the inverse of step_delay."""
     return load / (delay * vdd) * delay_factor(alpha, form)
+
+
+# Step-input 50 % delay
+
+def propagation_factor(alpha):
+    """Bracket of the notes' step-input delay to 50 %, t_p = tau * bracket, alpha = |V_T| / V_DD."""
+    if not 0.0 < alpha < 0.75:
+        raise ValueError(f"alpha {alpha} is outside the range of the 50 % delay formula")
+    return alpha / (1.0 - alpha) ** 2 + math.log(3.0 - 4.0 * alpha) / (2.0 * (1.0 - alpha))
+
+
+# Elmore estimate
+
+def transfer_resistance(resistors, output, rail):
+    """R from `output` to every node of a resistor network whose root is `rail`.
+
+    R[k] is the voltage at node k for a unit current into `output`, which on a
+    tree is the resistance that the paths from `output` and from k to the rail
+    share. `resistors` holds (node, node, ohms); nodes that do not reach the
+    rail make the network singular and raise ValueError.
+    """
+    nodes = sorted({node for first, second, _ in resistors for node in (first, second)} - {rail})
+    if output not in nodes:
+        raise ValueError(f"{output} is not joined to {rail}")
+    index = {node: number for number, node in enumerate(nodes)}
+    size = len(nodes)
+    matrix = [[0.0] * size for _ in range(size)]
+    for first, second, ohms in resistors:
+        if not ohms > 0.0:
+            raise ValueError(f"resistance {ohms} between {first} and {second} is not positive")
+        conductance = 1.0 / ohms
+        for here, there in ((first, second), (second, first)):
+            if here == rail:
+                continue
+            matrix[index[here]][index[here]] += conductance
+            if there != rail:
+                matrix[index[here]][index[there]] -= conductance
+    current = [0.0] * size
+    current[index[output]] = 1.0
+
+    # solve by elimination with partial pivoting
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(matrix[row][column]))
+        if abs(matrix[pivot][column]) < 1e-30 * max(1.0, max(abs(value) for value in matrix[pivot])):
+            raise ValueError(f"node {nodes[column]} does not reach {rail}")
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        current[column], current[pivot] = current[pivot], current[column]
+        for row in range(column + 1, size):
+            factor = matrix[row][column] / matrix[column][column]
+            if factor:
+                for inner in range(column, size):
+                    matrix[row][inner] -= factor * matrix[column][inner]
+                current[row] -= factor * current[column]
+    voltage = [0.0] * size
+    for row in reversed(range(size)):
+        known = sum(matrix[row][inner] * voltage[inner] for inner in range(row + 1, size))
+        voltage[row] = (current[row] - known) / matrix[row][row]
+    return {node: voltage[index[node]] for node in nodes}
+
+
+def elmore(resistors, charges, output, rail):
+    """Elmore time constant at `output`: sum over nodes of R(output, k) times the node's capacitance.
+
+    `charges` maps each node to its capacitance, already weighted by the share
+    of the swing that the node makes. Nodes without an entry hold no charge.
+    """
+    shared = transfer_resistance(resistors, output, rail)
+    return sum(shared[node] * charges.get(node, 0.0) for node in shared)
+
+
+# Switching threshold
+
+def switching_threshold(vt_n, vt_p, vdd, kn_eff, kp_eff, form="general"):
+    """Threshold of the equivalent inverter, with V_T,p given as a magnitude.
+
+    V = (V_TN + x (V_DD + V_TP)) / (1 + x) with x = sqrt(Kp_eff / Kn_eff) and
+    V_TP negative. The NOR page of the notes prints V_DD - V_TP instead, which
+    form="nor_page" gives so that it can be set beside the general form.
+    """
+    if form not in ("general", "nor_page"):
+        raise ValueError(f"unknown threshold form {form}")
+    if not (kn_eff > 0 and kp_eff > 0):
+        raise ValueError("a network that never conducts has no threshold")
+    ratio = math.sqrt(kp_eff / kn_eff)
+    drive = vdd - vt_p if form == "general" else vdd + vt_p
+    return (vt_n + ratio * drive) / (1.0 + ratio)

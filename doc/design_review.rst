@@ -224,7 +224,7 @@ These held in the reviewer's cases. The two-chain rule stopped every clock-node 
 Review of the lclayout and deck work orders
 -------------------------------------------
 
-The shared design review of the four work orders (the lclayout technology file, the template deck and the two parts of the sizing deck) lists findings 14 to 18. This table keeps those that the lclayout work and the template deck answer. Findings 14 and 15 concern the Elmore estimate and the rise/fall prediction, the sizing deck's second part, and come with it.
+The shared design review of the four work orders (the lclayout technology file, the template deck and the two parts of the sizing deck) lists findings 14 to 18. Findings 14 and 15 concern the Elmore estimate and the rise/fall prediction, the sizing deck's second part.
 
 .. list-table::
    :header-rows: 1
@@ -236,6 +236,18 @@ The shared design review of the four work orders (the lclayout technology file, 
      - Severity
      - Fix
      - Covered by
+   * - 14
+     - The Elmore part would stop the sizing deck on every schematic.
+     - Our CDL files and the kit's CDL have no capacitor lines. With "no parasitics is exit 2", ``make decks`` would stop on them and the kit's sizing table could no longer be made.
+     - high
+     - On a netlist without wiring capacitance the Elmore estimate and the prediction use device capacitance alone (diffusion and gate capacitance per um from ``make ratio``), and the cell's note, its JSON entry and each of its rows in the prediction table say so. A capacitor line whose value cannot be read is exit 2, and so is a ratio file without the capacitance figures. The risefall benches run the deck with ``parasitics=required``, so an extracted netlist that has lost its capacitors is exit 2 there.
+     - tests/test_sizing_prediction.py: test_schematic_uses_device_capacitance_alone, test_garbled_capacitor_cannot_run (1.2.3f, 1f2, abc and -1f, the first of which KLayout's reader takes silently as 1.2), test_missing_physics_cannot_run, test_parasitics_required_refuses_a_schematic. ``make decks`` runs the deck on the kit's CDL at both corners and writes reports/decks/sizing_sg13g2_stdcell.md.
+   * - 15
+     - A swapped rise and fall passed the prediction test and the 15 % row.
+     - On balanced gates the simulated ratio is near 1. A prediction p = 0.90 against 1.00 is 10 % off, and the swapped 1/p = 1.11 is 11 % off, so both pass.
+     - high
+     - t_pLH and t_pHL are tested each in ps against a second simulation, on a NAND3 with W_P = W_N = 0.74 um, whose ratio is far from 1.
+     - tests/test_sizing_prediction.py runs a plain ngspice step deck on that NAND3 for the top and the bottom input. The deck's ratio is 0.641 and 0.684 against 0.687 and 0.732 simulated, inside 15 %, and its swapped ratio is more than 30 % off. Each edge is held within 35 % (the deck is 16 to 25 % short of ngspice, the step formula having no velocity saturation). test_swapped_or_doubled_edges_fail checks that a swapped pair, a doubled rise or a halved fall fails one of these.
    * - 16
      - The lclayout technology folder hid or was hidden by the package.
      - A project folder named lclayout/ shadows the installed package on Python's path, or is shadowed by it, and tests that import lclayout cannot run in the project's .venv, which does not hold lclayout.

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -17,6 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "clerva.limits.toml"
 DECK = Path(__file__).with_name("ratio.sp")
+CAPACITANCE_DECK = Path(__file__).with_name("capacitance.sp")
 
 KIT = "ihp-sg13g2"
 KIT_NGSPICE = Path(KIT, "libs.tech", "ngspice")
@@ -34,6 +36,17 @@ FIT_FROM_V = 0.6
 STEP_V = 0.005
 DATA_FILE = "drain.dat"
 POOL_SIZE = 4
+
+# Capacitance ramp (s) and the charge measures of capacitance.sp
+RAMP_DELAY_S = 0.1e-9
+RAMP_S = 1e-9
+RAMP_STOP_S = 1.2e-9
+RAMP_STEP_S = 1e-12
+CHARGE_FILE = "charge.dat"
+CHARGES = {
+    "drain_charge": "c_diffusion_f_per_um",
+    "gate_charge": "c_gate_f_per_um",
+}
 
 
 class RatioError(RuntimeError):
@@ -168,23 +181,110 @@ def deck_text(corner, device, model):
     return Template(DECK.read_text()).substitute(values)
 
 
-def run_device(corner, device, run_folder, model, osdi):
+# Source rail first, then the other rail
+def swing(corner, device):
+    if device == "pmos":
+        return corner["vdd"], 0.0
+    return 0.0, corner["vdd"]
+
+
+def capacitance_deck_text(corner, device, model):
+    start, end = swing(corner, device)
+    values = {
+        "model_file": model,
+        "section": corner["section"],
+        "temp": f"{corner['temp']:g}",
+        "device": DEVICES[device][0],
+        "width_um": f"{WIDTH_UM:g}",
+        "length_um": f"{LENGTH_UM:g}",
+        "rail": f"{start:g}",
+        "start": f"{start:g}",
+        "end": f"{end:g}",
+        "delay": f"{RAMP_DELAY_S:g}",
+        "ramp_end": f"{RAMP_DELAY_S + RAMP_S:g}",
+        "stop": f"{RAMP_STOP_S:g}",
+        "step": f"{RAMP_STEP_S:g}",
+        "charge_file": CHARGE_FILE,
+    }
+    return Template(CAPACITANCE_DECK.read_text()).substitute(values)
+
+
+def run_ngspice(deck_name, deck, corner, device, run_folder, osdi):
     run_folder.mkdir(parents=True, exist_ok=True)
-    data = run_folder / DATA_FILE
-    data.unlink(missing_ok=True)
 
     # write run files
     init_lines = [f"osdi '{path}'" for path in osdi] + ["set num_threads=1"]
     (run_folder / ".spiceinit").write_text("\n".join(init_lines) + "\n")
-    (run_folder / "ratio.sp").write_text(deck_text(corner, device, model))
+    (run_folder / deck_name).write_text(deck)
 
     # run ngspice
     log = run_folder / "ngspice.log"
     with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", "ratio.sp"], cwd=run_folder,
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=run_folder,
                                 stdout=stream, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise RatioError(f"ngspice failed on {corner['name']} {device} (exit {result.returncode}), see {log}")
+    return log
+
+
+def read_charges(path, log):
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise RatioError(f"ngspice wrote no data: {path}")
+
+    # name the failed measures that ngspice logged
+    log_text = Path(log).read_text(errors="replace") if Path(log).is_file() else ""
+    for line in log_text.splitlines():
+        if re.search(r"\bmeas\b.*\bfailed", line, re.IGNORECASE):
+            raise RatioError(f"a capacitance measure failed in ngspice ({line.strip()}), see {log}")
+
+    charges = {}
+    for line in path.read_text(errors="replace").splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        name = fields[0]
+        if name not in CHARGES or name in charges:
+            raise RatioError(f"unexpected line in the capacitance results {path}: {line!r}")
+        if len(fields) != 2:
+            raise RatioError(f"capacitance measure {name} has no single value in {path}: {line!r}, so it failed")
+        try:
+            charges[name] = float(fields[1])
+        except ValueError as error:
+            raise RatioError(f"capacitance measure {name} is not a number in {path}: {line!r}") from error
+
+    missing = [name for name in CHARGES if name not in charges]
+    if missing:
+        raise RatioError(f"the capacitance results {path} lack {', '.join(missing)}")
+    return charges
+
+
+def capacitances(charges, start, end, path):
+    # ngspice's i(V) flows into the source's positive node, so the node takes -i(V)
+    figures = {}
+    for name, key in CHARGES.items():
+        value = -charges[name] / (end - start) / WIDTH_UM
+        if not math.isfinite(value) or value <= 0:
+            raise RatioError(f"capacitance measure {name} gives {key} = {value!r} F/um, "
+                             f"not a positive finite number, from {path}")
+        figures[key] = value
+    return figures
+
+
+def run_capacitance(corner, device, run_folder, model, osdi):
+    charge_file = run_folder / CHARGE_FILE
+    charge_file.unlink(missing_ok=True)
+    deck = capacitance_deck_text(corner, device, model)
+    log = run_ngspice("capacitance.sp", deck, corner, device, run_folder, osdi)
+
+    start, end = swing(corner, device)
+    return capacitances(read_charges(charge_file, log), start, end, charge_file)
+
+
+def run_device(corner, device, run_folder, model, osdi):
+    data = run_folder / DATA_FILE
+    data.unlink(missing_ok=True)
+    run_ngspice("ratio.sp", deck_text(corner, device, model), corner, device, run_folder, osdi)
 
     # fit the curve
     gate, current = read_curve(data)
@@ -207,27 +307,49 @@ def run_corners(corners, out):
     if shutil.which("ngspice") is None:
         raise RatioError("ngspice is not on PATH")
 
-    jobs = [(corner, device) for corner in corners for device in DEVICES]
+    runs = {"curve": run_device, "capacitance": run_capacitance}
+    jobs = [(corner, device, kind) for corner in corners for device in DEVICES for kind in runs]
     workers = min(len(jobs), POOL_SIZE)
     print(f"ratio: {len(jobs)} ngspice runs, {workers} at a time, in {out / 'run'}")
     k_square = "K' (uA/V^2)"
-    print(f"{'corner':<18}{'device':<8}{'K (uA/V^2)':>12}{k_square:>13}{'V_T (V)':>9}{'I_on (uA)':>11}")
+    print(f"{'corner':<18}{'device':<8}{'K (uA/V^2)':>12}{k_square:>13}{'V_T (V)':>9}{'I_on (uA)':>11}"
+          f"{'C_d (fF/um)':>13}{'C_g (fF/um)':>13}")
 
-    # run devices in parallel
-    results = {corner["name"]: {} for corner in corners}
+    # run curves and capacitances in parallel
+    results = {corner["name"]: {device: {} for device in DEVICES} for corner in corners}
+    failures = []
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {
-            pool.submit(run_device, corner, device, out / "run" / corner["name"] / device, model, osdi):
-            (corner["name"], device)
-            for corner, device in jobs
-        }
+        futures = {}
+        for index, (corner, device, kind) in enumerate(jobs):
+            folder = device if kind == "curve" else f"{device}_{kind}"
+            future = pool.submit(runs[kind], corner, device, out / "run" / corner["name"] / folder, model, osdi)
+            futures[future] = (index, corner["name"], device, kind)
+
         for future in as_completed(futures):
-            name, device = futures[future]
-            figures = future.result()
-            results[name][device] = figures
-            print(f"{name:<18}{device:<8}{figures['k_a_per_v2'] * 1e6:>12.2f}"
-                  f"{figures['k_square_a_per_v2'] * 1e6:>13.2f}{figures['vt_v']:>9.4f}"
-                  f"{figures['ion_a'] * 1e6:>11.2f}", flush=True)
+            index, name, device, kind = futures[future]
+            try:
+                figures = future.result()
+            except RatioError as error:
+                print(f"ratio: {name} {device} {kind}: {error}", file=sys.stderr, flush=True)
+                failures.append((index, error))
+                continue
+
+            done = results[name][device]
+            done[kind] = figures
+            if len(done) == len(runs):
+                merged = {**done["curve"], **done["capacitance"]}
+                results[name][device] = merged
+                print(f"{name:<18}{device:<8}{merged['k_a_per_v2'] * 1e6:>12.2f}"
+                      f"{merged['k_square_a_per_v2'] * 1e6:>13.2f}{merged['vt_v']:>9.4f}"
+                      f"{merged['ion_a'] * 1e6:>11.2f}{merged['c_diffusion_f_per_um'] * 1e15:>13.3f}"
+                      f"{merged['c_gate_f_per_um'] * 1e15:>13.3f}", flush=True)
+
+    # drop old summaries so that a failed run leaves none behind
+    if failures:
+        for corner in corners:
+            (out / f"{corner['name']}.json").unlink(missing_ok=True)
+        failures.sort(key=lambda failure: failure[0])
+        raise RatioError(f"{len(failures)} of {len(jobs)} ngspice runs failed, first: {failures[0][1]}")
 
     # write one summary per corner
     print(f"{'corner':<18}{'r = K_n/K_p':>12}{'I_on,n/I_on,p':>15}")
@@ -250,8 +372,11 @@ def run_corners(corners, out):
             "r": figures["nmos"]["k_a_per_v2"] / figures["pmos"]["k_a_per_v2"],
             "ion_ratio": figures["nmos"]["ion_a"] / figures["pmos"]["ion_a"],
         }
+        # replace the summary in one step, because the decks may be reading it
         path = out / f"{corner['name']}.json"
-        path.write_text(json.dumps(summary, indent=2) + "\n")
+        partial = path.with_suffix(".json.partial")
+        partial.write_text(json.dumps(summary, indent=2) + "\n")
+        os.replace(partial, path)
         print(f"{corner['name']:<18}{summary['r']:>12.4f}{summary['ion_ratio']:>15.4f}   {path}")
         summaries[corner["name"]] = summary
     return summaries
@@ -259,7 +384,8 @@ def run_corners(corners, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m benches.ratio.fit",
-                                     description="Fit K and V_T of sg13_lv_nmos and sg13_lv_pmos per corner.")
+                                     description="Fit K and V_T and measure the drain and gate capacitance "
+                                                 "of sg13_lv_nmos and sg13_lv_pmos per corner.")
     parser.add_argument("--out", required=True, type=Path, help="output folder, for example build/ratio")
     parser.add_argument("--corner", help="run only this corner")
     parser.add_argument("--limits", type=Path, default=LIMITS, help="limits file with the [[corner]] tables")

@@ -14,6 +14,9 @@ K_SQUARE = {
     SLOW: {"nmos": 1.5e-4, "pmos": 1.0e-4},
 }
 VT = {"nmos": 0.40, "pmos": 0.37}
+VDD = {TYPICAL: 1.2, SLOW: 1.08}
+C_DIFFUSION = {"nmos": 0.9e-15, "pmos": 0.75e-15}
+C_GATE = {"nmos": 1.7e-15, "pmos": 1.4e-15}
 MODEL = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 BULK = {"nmos": "VSS", "pmos": "VDD"}
 LENGTH_UM = 0.13
@@ -258,9 +261,10 @@ def ratio(corner, nmos=None, pmos=None, drop=None):
         values["nmos"] = nmos
     if pmos is not None:
         values["pmos"] = pmos
-    data = {"corner": corner, "length_um": LENGTH_UM}
+    data = {"corner": corner, "vdd_v": VDD[corner], "length_um": LENGTH_UM}
     for kind in ("nmos", "pmos"):
-        data[kind] = {"device": MODEL[kind], "k_square_a_per_v2": values[kind], "vt_v": VT[kind]}
+        data[kind] = {"device": MODEL[kind], "k_square_a_per_v2": values[kind], "vt_v": VT[kind],
+                      "c_diffusion_f_per_um": C_DIFFUSION[kind], "c_gate_f_per_um": C_GATE[kind]}
     data["r"] = round(values["nmos"] / values["pmos"], 12)
     if drop is not None:
         del data[drop[0]][drop[1]]

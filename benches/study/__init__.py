@@ -1,0 +1,1 @@
+# Study tables of the gate benches

@@ -13,7 +13,7 @@ Two commands do all the work. Each creates `.venv` from requirements.txt when it
 | Command | What it does |
 |---|---|
 | `make` | the main job: draws every cell, writes the LEF views, extracts the cells, fits the device ratio, prints the transistor widths it gives, and runs the checking decks on our cells and on sg13g2_stdcell |
-| `make test` | runs the lclayout rule confirmation and trial when their sources changed, the tests (pytest in .venv, then in .venv-lclayout), then `signoff run signoff/clerva.toml` |
+| `make test` | runs the lclayout rule confirmation and trial when their sources changed, the study tables, the tests (pytest in .venv, then in .venv-lclayout), then `signoff run signoff/clerva.toml` |
 
 Single steps have targets of their own. `make gds CELL=nand3_sym_1` draws one cell, and `make views` copies the built LEF files into cells/.
 
@@ -22,10 +22,12 @@ Single steps have targets of their own. `make gds CELL=nand3_sym_1` draws one ce
 | `make gds` | build/gds/CELL.gds |
 | `make lef` | build/lef/CELL.lef |
 | `make extract` | build/extracted/CELL.spice, by `signoff extract` |
-| `make ratio` | build/ratio/CORNER.json, K and V_T of sg13_lv_nmos and sg13_lv_pmos |
+| `make ratio` | build/ratio/CORNER.json, K, V_T and the diffusion and gate capacitance per um of sg13_lv_nmos and sg13_lv_pmos |
 | `make widths` | prints the width derivation of every cell from the typical corner's ratio |
 | `make views` | cells/CELL/CELL.lef, the committed copy |
 | `make decks` | build/decks/, and in reports/decks/ the template and sizing decks' reports on the kit's library and the sizing deck's worked example |
+| `make study` | build/study/thresholds.md and build/study/risefall.md, from `signoff sim` on the risefall and vth benches and the sizing deck's output |
+| `make reports` | reports/study/, the committed copies of the study tables. Run it after a change that moves a table, before you commit |
 | `make deck-bench` | prints the time of the template deck and of the kit's DRC over the same GDS of all 84 kit cells |
 | `make lclayout-env` | .venv-lclayout, the environment for LibreCell's lclayout |
 | `make lclayout-rules` | reports/lclayout_rules.md and build/lclayout_rules/, the rule confirmation of the lclayout technology file |
@@ -54,6 +56,13 @@ Device fit from `make ratio` (square-law fit of sqrt(I_D) from |V_GS| = 0.6 V to
 | typ_1p20V_25C | 665.1 | 310.2 | 0.411 | 0.365 | 2.144 | 1.895 |
 | slow_1p08V_125C | 459.4 | 240.8 | 0.386 | 0.366 | 1.907 | 1.787 |
 
+The same bench measures the capacitance per um of width that the sizing deck's delay prediction uses. The drain figure is the charge into the drain of a 1 um device, with the kit's default diffusion geometry, over a full swing with the gate off, divided by VDD. The gate figure is the charge into the gate over a full swing from off to on with drain, source and bulk at the source rail. tests/test_ratio.py holds all four to an AC sweep written in the test, which agrees within 0.03 % at typical.
+
+| Corner | NMOS drain (fF/um) | NMOS gate (fF/um) | PMOS drain (fF/um) | PMOS gate (fF/um) |
+|---|---|---|---|---|
+| typ_1p20V_25C | 0.912 | 1.686 | 0.750 | 1.427 |
+| slow_1p08V_125C | 0.952 | 1.580 | 0.789 | 1.340 |
+
 With r = 2.144, nand3_sym_1 takes W_P = 2.144 x 0.74 / 3 = 0.529 um, drawn as 0.530 um on the 0.005 um grid. nor3_sym_1 takes W_N = 1.12 / (3 x 2.144) = 0.174 um, drawn as 0.175 um.
 
 Area, from signoff's lvs figures:
@@ -65,7 +74,7 @@ Area, from signoff's lvs figures:
 
 The gates take the same area as the kit's and carry less gate width on each input (0.74 + 0.53 = 1.27 um on each input of nand3_sym_1 against 1.86 um in sg13g2_nand3_1). Their delay and energy are measured once the characteriser exists.
 
-Sign-off state: drc, lvs, pex, lef, original, abutment, logic, rebuilt, faults and lock pass for both cells, and so do the spec rows template_findings_CELL and sizing_policy_CELL of both. The faults check plants two patches. The pin-off-track patch (tests/faults/pin_off_track_nand3_sym_1.patch) makes the template row of nand3_sym_1 fail, and the W_N patch (tests/faults/wn_nand3_sym_1.patch), which cuts its three NMOS to 0.53 um in schematic and layout together so that LVS still passes, makes sizing_policy_nand3_sym_1 fail at 28.5 %. The routed, liberty and arcs checks and the other spec rows are open, each with its reason in signoff/pending.
+Sign-off state: drc, lvs, pex, lef, original, abutment, logic, rebuilt, faults and lock pass for both cells, and so do the spec rows template_findings_CELL and sizing_policy_CELL of both. The rows risefall_prediction_CELL are judged at both corners from the risefall benches. They pass at typical and miss the specification's 15 % at slow (15.66 % on nand3_sym_1, 16.55 % on nor3_sym_1), as the study section below explains, and both are listed misses in signoff/pending. The faults check plants two patches. The pin-off-track patch (tests/faults/pin_off_track_nand3_sym_1.patch) makes the template row of nand3_sym_1 fail, and the W_N patch (tests/faults/wn_nand3_sym_1.patch), which cuts its three NMOS to 0.53 um in schematic and layout together so that LVS still passes, makes sizing_policy_nand3_sym_1 fail at 28.5 %. The routed, liberty and arcs checks and the other spec rows are open, each with its reason in signoff/pending.
 
 The schematic probes of the second review run apart from CI, because they take about 33 CPU-minutes (`.venv/bin/python -m benches.review.probe`, results in build/review/review.json). doc/design_review.rst gives their figures.
 
@@ -130,8 +139,8 @@ No kit cell fails height, width, keep-out or abutment. The figures are from the 
 decks/sizing.py checks the transistor sizing of NAND and NOR gates against each cell's declared policy. It reads a SPICE or CDL netlist (a schematic, an LVS netlist or the one that `signoff extract` writes) and the conductance ratio that `make ratio` measures. It runs in KLayout or in Python:
 
 ```
-klayout -zz -r decks/sizing.py -rd netlist=LIB.cdl -rd ratio=TYP.json[,SLOW.json] [-rd policy=FILE] [-rd cells=A,B] [-rd rules=FILE] [-rd out=DIR] [-rd bench=1]
-python3 -m decks.sizing --netlist LIB.cdl --ratio TYP.json[,SLOW.json] [--policy FILE] [--cells A,B] [--rules FILE] [--out DIR] [--bench 1]
+klayout -zz -r decks/sizing.py -rd netlist=LIB.cdl -rd ratio=TYP.json[,SLOW.json] [-rd policy=FILE] [-rd cells=A,B] [-rd rules=FILE] [-rd out=DIR] [-rd parasitics=required] [-rd bench=1]
+python3 -m decks.sizing --netlist LIB.cdl --ratio TYP.json[,SLOW.json] [--policy FILE] [--cells A,B] [--rules FILE] [--out DIR] [--parasitics required] [--bench 1]
 ```
 
 The netlist is read by klayout.db's SPICE reader. Transistors may be M lines with their model or X lines that call sg13_lv_nmos and sg13_lv_pmos as subcircuits, with `m` and `ng`, continuation lines and *.PININFO. A cell that calls other subcircuits is flattened. The ground and supply nets are the bulk nets of the NMOS and PMOS, so the deck needs no net names. Without `cells`, every subcircuit that no other one calls is a cell.
@@ -157,6 +166,31 @@ Stages that the deck does not reduce are listed by cell with the reason: pass st
 
 The deck writes sizing.lyrdb (KLayout's marker browser, one category per check, each item naming the cell and stage), sizing.json with every stage and sizing.md into `out` (default build/decks/sizing/). It exits 0 when clean, 1 with findings and 2 when it cannot run: a missing, empty or garbled netlist, ratio, policy or rule file, no ratio file for the judged corner, an empty cell list or a named cell that is not in the netlist. As a signoff bench (`bench=1`) it takes one cell with a policy, prints `policy_error_pct` (the error's size), `kn_over_kp` and `kn_over_kp_CORNER` for the other ratio files, and exits 0. signoff/clerva.toml runs it so on each gate's extracted netlist, and the rows sizing_policy_CELL hold the error within 5 % at the typical corner.
 
+### Delay prediction and switching thresholds
+
+For every NAND and NOR stage the deck predicts t_pLH and t_pHL at each corner of the ratio files, once for each input switching alone with the others at their enabling level (high on a NAND, low on a NOR) and once for all inputs together. It uses the step-input delay to 50 % of Static CMOS Logic Circuits, Section 4.4:
+
+t_p = tau [alpha/(1 - alpha)^2 + ln(3 - 4 alpha) / (2 (1 - alpha))], with alpha = |V_T|/V_DD of the network's type.
+
+The uncorrected delay takes tau = C_out / (K_eff V_DD), the notes' tau for the output node alone, with K_eff the conductance of the network that conducts after the edge. The corrected delay replaces it by the Elmore estimate of the whole conducting network, tau = sum over nodes of R(out, k) C_k, in which each device is a resistor R = 1/(K V_DD) and R(out, k) is the resistance that the paths from the output and from node k to the rail share. The corrected ratio t_pLH/t_pHL is the figure that the risefall benches judge. A node's charge is weighted by how far it moves:
+
+| Node | Share of its capacitance |
+|---|---|
+| the output | 1 |
+| an inner node of the driving network that the rail already holds before the edge | 0 |
+| any other inner node of the driving network, left one threshold from the old level | 1 - alpha |
+| an inner node of the other network that follows the output through devices that stay on | 1 - alpha of the other type |
+
+The last row is not in the notes. A NAND3 whose bottom input falls drags the two NMOS inner nodes up behind its output, and simulation shows the rise of nand3_sym_1 slowing from input A to input C by about 10 %, so the deck counts them. The plan expected the correction to lengthen only the fall of a NAND, and with this row it lengthens the rise too.
+
+Node capacitance is the wiring capacitance of the netlist (every capacitor on the net, to any other net), the diffusion capacitance per um times the width of every source and drain on the net, the gate capacitance per um times the width of every gate on the net, and on an output port the load of decks/rules/sizing.toml (10 fF, the condition of the specification's rise/fall row). The capacitances per um come from the ratio file of the same corner. They are taken at the kit's default diffusion geometry, so a shared diffusion and a narrow device are rated roughly.
+
+A netlist without capacitor lines (a schematic, the kit's CDL) is predicted with device capacitance alone, and the cell's note, its JSON entry and each of its rows in the prediction table say so. With `parasitics=required` such a cell is exit 2, which is how the risefall benches run the deck on the extracted netlist. A capacitor line whose value is not a plain number (KLayout's reader takes 1.2.3f as 1.2) and a ratio file without V_DD, V_T or the two capacitances are exit 2.
+
+The switching thresholds are the notes' equivalent-inverter values V = (V_TN + x (V_DD + V_TP)) / (1 + x) with x = sqrt(Kp_eff / Kn_eff) and V_TP negative, taken with the switching inputs conducting and the others at their enabling level. One input switching gives V_1, all together V_n. The NOR page of the notes prints V_DD - V_TP in the same formulas, so for a NOR the deck also gives that form's values, for comparison only. The simulated thresholds of our gates lie near the general form and about 0.3 V from the NOR page's (reports/study/thresholds.md).
+
+sizing.md has one row per stage and corner in its tables of predictions and thresholds, with tau and the delays of each input, and sizing.json holds every delay, tau and ratio by input. Port and net names in the JSON are as KLayout reads them, in upper case.
+
 ### Our gates and the kit's
 
 `make decks` runs the deck on the schematic and on the extracted netlist of each of our gates, which must be clean, and on the kit's sg13g2_stdcell CDL without policies. The figures below are from the `make decks` run of this commit with build/ratio from `make ratio`. The schematic and the extracted netlist give the same figures, because the extracted widths are the drawn ones.
@@ -168,11 +202,37 @@ The deck writes sizing.lyrdb (KLayout's marker browser, one category per check, 
 
 reports/decks/sizing_sg13g2_stdcell.md has the kit's table. It finds 28 NAND and 15 NOR stages in 43 of the 84 cells, besides 146 inverters and 41 complex stages (AOI, OAI, multiplexers and clocked inverters). Every plain NAND and NOR of the kit (sg13g2_nand2_1 to sg13g2_nand4_1, sg13g2_nor2_1 to sg13g2_nor4_2) has K_N/K_P between 1.38 and 1.47 whatever n is, so its fall slows with n in a NAND and its rise with n in a NOR. None of its NAND or NOR stages is within 5 % of any of the four policy values. The nearest to a policy is the reset NAND2 of the kit's flip-flops, at +7.2 % from equal delay. Five cells hold no transistor (sg13g2_antennanp, whose DANTENNA and DPANTENNA are not analysed, and the four fill cells). The flip-flops' transmission gates, which join two outputs, and the tie cells' one-sided stages are listed as not reduced. No kit stage is a bridge.
 
+The prediction tables of the same report use device capacitance alone, because the kit's CDL has no wiring. With K_N/K_P near 1.4 the kit's gates are far from equal rise and fall. At typical the deck predicts t_pLH/t_pHL of 0.64 to 0.66 for sg13g2_nand2_1, 0.42 to 0.45 for sg13g2_nand3_1, 2.4 to 2.5 for sg13g2_nor2_1 and 3.7 to 4.0 for sg13g2_nor3_1, over their inputs.
+
 If you pass the kit's cells a policy of your own (`-rd policy=FILE` with `[cell.sg13g2_nand3_1]` tables), the deck judges them as it judges ours.
 
 ### Worked example
 
 `make decks` also runs the two-input NOR design example of Static CMOS Logic Circuits, Section 4.4 (0.6 um, 5 V, rise and fall at most 0.5 ns into 1 pF) through the deck and the calculator in decks/stacks.py, and writes reports/decks/sizing_worked_example.md beside the notes' own figures. The netlist, ratio and rule files of the example are in decks/examples/. It is a comparison and never a pass mark. Two differences stand out. The notes' widths (W_P = 28.56 um, W_N = 6.9 um) follow the rise-time formula of the general text, with (1 - alpha)^2 in the first term, and not the unsquared form printed in the example, which gives W_P = 28.24 um. The notes' K_peff = 7.4e-4 A/V^2 agrees with neither form (7.145e-4 and 7.059e-4) nor with their own W_P, which implies 7.14e-4. The calculator uses the general form and prints the example's beside it.
+
+## Rise/fall and threshold study
+
+Two benches run the gates' extracted netlists at both specification corners inside `signoff run`. Both take the cell's ports from its .SUBCKT line and the stage, its inputs, their enabling level, the supplies and the load from the sizing deck's JSON on the same netlist, so they run on any NAND or NOR cell.
+
+| Bench | What it simulates | Figures |
+|---|---|---|
+| risefall_CELL | each input alone and all inputs together, a straight ramp of 0.1 ns from 20 % to 80 % (0.167 ns rail to rail) up and down, 10 fF on the output, delay from 50 % to 50 % | tplh_X_ps, tphl_X_ps, ratio_X, predicted_ratio_X, error_X_pct, and prediction_error_pct, the largest error over the single inputs |
+| vth_CELL | a DC sweep in 0.5 mV steps of each input alone and of all inputs tied, threshold where V_out = V_in | v1_X_v, vn_v, the deck's values and the differences in mV |
+
+The binding rows risefall_prediction_CELL hold prediction_error_pct within the specification's 15 % at both corners. Stretch rows in signoff/clerva.toml record every delay and threshold, so that signoff's spec/values.csv holds what the study tables need. `make study` runs `signoff sim` on the four benches and writes the tables from that run's values.csv and the deck's sizing.json on the extracted netlists. It checks that the bench's binding figure equals the one recomputed from the delays and the deck's ratios. `make reports` copies the tables into reports/study/, and [[rebuilt]] entries hold the committed copies to a fresh build.
+
+Figures from `make study` on this commit:
+
+| Gate | Corner | Worst input | Corrected error | Uncorrected error | Result |
+|---|---|---|---|---|---|
+| nand3_sym_1 | typ_1p20V_25C | A | -14.76 % | -14.76 % | met |
+| nand3_sym_1 | slow_1p08V_125C | A | -15.66 % | -15.66 % | missed |
+| nor3_sym_1 | typ_1p20V_25C | C | -13.36 % | -5.50 % | met |
+| nor3_sym_1 | slow_1p08V_125C | C | -16.55 % | -9.03 % | missed |
+
+The two slow-corner misses are listed in signoff/pending. Every prediction on a single input lies below the simulated ratio. On the NAND the step-input formulas rate the series NMOS stack too weak, because the square-law K fitted in saturation understates a short-channel stack whose lower devices work at small V_DS. The simulated V_1 of nand3_sym_1 lies 37 to 53 mV under the formula, which says the same. On the NOR the uncorrected ratio stays inside 15 %, and the Elmore term of the PMOS inner nodes that the fall drags down (20 % on input C against 12 % simulated) takes it past the limit at slow. The ratio with all inputs together is 26 to 46 % off, because its step-input delay is short beside the 0.167 ns ramp. It is reported and not judged.
+
+The thresholds of reports/study/thresholds.md put V_n within 18 mV of the formula on both gates. V_1 lies under the formula on the NAND and over it on the NOR by 21 to 53 mV, the same short-channel stack effect.
 
 ## Run times
 
@@ -203,8 +263,8 @@ requirements.txt holds the Python packages that the project imports (klayout, nu
 | cells/ | one folder per cell: schematic, layout script, policy, Verilog, LEF |
 | layout/ | the klayout.db cell builder, the kit rule reader and the LEF writer |
 | lctech/ | the lclayout technology file, its rule confirmation, the finishing step and the trial |
-| reports/ | generated reports that are committed: the rule confirmation, the lclayout trial and the decks' findings on the kit's library |
-| benches/ | ngspice benches: the conductance-ratio bench, benches/review/ with the schematic probes of the second review, and deck_speed.py behind `make deck-bench` |
+| reports/ | generated reports that are committed: the rule confirmation, the lclayout trial, the decks' findings on the kit's library and the study tables in reports/study/ |
+| benches/ | ngspice benches: the conductance-ratio and capacitance bench, the risefall and vth benches of the gates with their shared gate.py, the study tables in benches/study/, benches/review/ with the schematic probes of the second review, and deck_speed.py behind `make deck-bench` |
 | decks/ | the checking decks (template.py and sizing.py so far), their shared module common.py, the stack calculator stacks.py, the LEF reader, the rule files in decks/rules/ and the worked example's inputs in decks/examples/ |
 | signoff/ | clerva.toml, the locked clerva.limits.toml and the list of open items |
 | doc/ | the design review table (design_review.rst) and the changes to the plan that followed it (plan_amendments.rst) |

@@ -57,6 +57,192 @@ K_N/K_P is n Kn_eff / Kp_eff for a NAND and Kn_eff / (n Kp_eff) for a NOR, from 
 | sg13g2_xnor2_1 | NET1 | NAND2 | 1.634 | 1.453 | none |  | -18.3 | -42.2 | +226.7 | +362.1 |
 | sg13g2_xor2_1 | NET1 | NOR2 | 1.179 | 1.049 | none |  | -41.0 | -58.3 | +135.9 | +233.5 |
 
+## Rise/fall prediction
+
+Step-input delays to 50 % (Static CMOS Logic Circuits, Section 4.4) with each input switching alone and the others at their enabling level, into 10 fF on each output port. The Elmore estimate adds the charge of every inner node that moves, each device taken as R = 1/(K V_DD). The judged figure is the corrected ratio t_pLH/t_pHL. The uncorrected ratio takes the output node alone.
+
+| Cell | Output | Corner | Capacitance | Elmore tau rise/fall (ps) | t_pLH/t_pHL (ps) | Ratio | All inputs | Uncorrected |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_and2_1 | NET4 | typ_1p20V_25C | device only | A 15.0/18.4, B 17.4/19.9 | A 15.6/21.4, B 18.2/23.1 | A 0.732, B 0.787 | 0.338 | A 0.732, B 0.732 |
+| sg13g2_and2_1 | NET4 | slow_1p08V_125C | device only | A 21.1/29.0, B 24.7/31.5 | A 24.3/35.3, B 28.4/38.3 | A 0.689, B 0.743 | 0.317 | A 0.689, B 0.689 |
+| sg13g2_and2_2 | NET1 | typ_1p20V_25C | device only | A 24.1/29.5, B 26.5/31.0 | A 25.1/34.3, B 27.7/36.1 | A 0.732, B 0.768 | 0.348 | A 0.732, B 0.732 |
+| sg13g2_and2_2 | NET1 | slow_1p08V_125C | device only | A 33.3/45.8, B 36.9/48.3 | A 38.4/55.7, B 42.5/58.7 | A 0.689, B 0.724 | 0.327 | A 0.689, B 0.689 |
+| sg13g2_and3_1 | NET2 | typ_1p20V_25C | device only | A 17.0/31.2, B 19.5/34.2, C 21.9/35.7 | A 17.7/36.4, B 20.3/39.9, C 22.9/41.6 | A 0.488, B 0.509, C 0.550 | 0.142 | A 0.488, B 0.488, C 0.488 |
+| sg13g2_and3_1 | NET2 | slow_1p08V_125C | device only | A 24.1/49.8, B 27.7/54.7, C 31.3/57.2 | A 27.8/60.5, B 31.9/66.5, C 36.1/69.5 | A 0.459, B 0.480, C 0.519 | 0.133 | A 0.459, B 0.459, C 0.459 |
+| sg13g2_and3_2 | NET2 | typ_1p20V_25C | device only | A 26.1/47.9, B 28.6/51.0, C 31.0/52.5 | A 27.2/55.8, B 29.8/59.3, C 32.4/61.1 | A 0.488, B 0.502, C 0.530 | 0.149 | A 0.488, B 0.488, C 0.488 |
+| sg13g2_and3_2 | NET2 | slow_1p08V_125C | device only | A 36.3/75.0, B 39.9/80.0, C 43.5/82.4 | A 41.9/91.2, B 46.0/97.2, C 50.1/100.2 | A 0.459, B 0.473, C 0.500 | 0.139 | A 0.459, B 0.459, C 0.459 |
+| sg13g2_and4_1 | NET1 | typ_1p20V_25C | device only | A 19.0/46.6, B 21.5/51.1, C 23.9/54.1, D 26.4/55.6 | A 19.8/54.2, B 22.4/59.5, C 25.0/63.0, D 27.5/64.7 | A 0.366, B 0.377, C 0.397, D 0.425 | 0.077 | A 0.366, B 0.366, C 0.366, D 0.366 |
+| sg13g2_and4_1 | NET1 | slow_1p08V_125C | device only | A 27.2/74.7, B 30.7/82.1, C 34.3/87.1, D 37.9/89.5 | A 31.3/90.8, B 35.4/99.8, C 39.6/105.8, D 43.7/108.8 | A 0.344, B 0.355, C 0.374, D 0.401 | 0.072 | A 0.344, B 0.344, C 0.344, D 0.344 |
+| sg13g2_and4_2 | NET1 | typ_1p20V_25C | device only | A 28.1/68.9, B 30.6/73.4, C 33.0/76.4, D 35.5/77.9 | A 29.3/80.2, B 31.9/85.4, C 34.5/88.9, D 37.0/90.6 | A 0.366, B 0.374, C 0.388, D 0.408 | 0.081 | A 0.366, B 0.366, C 0.366, D 0.366 |
+| sg13g2_and4_2 | NET1 | slow_1p08V_125C | device only | A 39.4/108.4, B 43.0/115.8, C 46.5/120.7, D 50.1/123.2 | A 45.4/131.8, B 49.5/140.7, C 53.6/146.7, D 57.8/149.7 | A 0.344, B 0.352, C 0.366, D 0.386 | 0.076 | A 0.344, B 0.344, C 0.344, D 0.344 |
+| sg13g2_dfrbp_1 | NET2 | typ_1p20V_25C | device only | NET5 14.8/13.8, RESET_B 18.1/15.3 | NET5 15.5/16.1, RESET_B 18.8/17.9 | NET5 0.961, RESET_B 1.055 | 0.433 | NET5 0.961, RESET_B 0.961 |
+| sg13g2_dfrbp_1 | NET2 | slow_1p08V_125C | device only | NET5 21.0/22.0, RESET_B 25.7/24.4 | NET5 24.2/26.7, RESET_B 29.6/29.7 | NET5 0.904, RESET_B 0.995 | 0.406 | NET5 0.904, RESET_B 0.904 |
+| sg13g2_dfrbp_2 | NET2 | typ_1p20V_25C | device only | NET5 14.8/13.8, RESET_B 18.1/15.3 | NET5 15.5/16.1, RESET_B 18.8/17.9 | NET5 0.961, RESET_B 1.055 | 0.433 | NET5 0.961, RESET_B 0.961 |
+| sg13g2_dfrbp_2 | NET2 | slow_1p08V_125C | device only | NET5 21.0/22.0, RESET_B 25.7/24.4 | NET5 24.2/26.7, RESET_B 29.6/29.7 | NET5 0.904, RESET_B 0.995 | 0.406 | NET5 0.904, RESET_B 0.904 |
+| sg13g2_dfrbpq_1 | NET2 | typ_1p20V_25C | device only | NET5 14.8/13.8, RESET_B 18.1/15.3 | NET5 15.5/16.1, RESET_B 18.8/17.9 | NET5 0.961, RESET_B 1.055 | 0.433 | NET5 0.961, RESET_B 0.961 |
+| sg13g2_dfrbpq_1 | NET2 | slow_1p08V_125C | device only | NET5 21.0/22.0, RESET_B 25.7/24.4 | NET5 24.2/26.7, RESET_B 29.6/29.7 | NET5 0.904, RESET_B 0.995 | 0.406 | NET5 0.904, RESET_B 0.904 |
+| sg13g2_dfrbpq_2 | NET2 | typ_1p20V_25C | device only | NET5 14.8/13.8, RESET_B 18.1/15.3 | NET5 15.5/16.1, RESET_B 18.8/17.9 | NET5 0.961, RESET_B 1.055 | 0.433 | NET5 0.961, RESET_B 0.961 |
+| sg13g2_dfrbpq_2 | NET2 | slow_1p08V_125C | device only | NET5 21.0/22.0, RESET_B 25.7/24.4 | NET5 24.2/26.7, RESET_B 29.6/29.7 | NET5 0.904, RESET_B 0.995 | 0.406 | NET5 0.904, RESET_B 0.904 |
+| sg13g2_dlhr_1 | QINT_B | typ_1p20V_25C | device only | QINT 20.7/29.2, RESET_B 22.8/30.7 | QINT 21.6/34.0, RESET_B 23.8/35.8 | QINT 0.635, RESET_B 0.666 | 0.302 | QINT 0.635, RESET_B 0.635 |
+| sg13g2_dlhr_1 | QINT_B | slow_1p08V_125C | device only | QINT 28.7/45.6, RESET_B 31.8/48.0 | QINT 33.1/55.4, RESET_B 36.7/58.4 | QINT 0.597, RESET_B 0.628 | 0.283 | QINT 0.597, RESET_B 0.597 |
+| sg13g2_dlhrq_1 | QINT_B | typ_1p20V_25C | device only | QINT 17.0/21.4, RESET_B 19.4/22.9 | QINT 17.7/24.9, RESET_B 20.2/26.7 | QINT 0.711, RESET_B 0.758 | 0.332 | QINT 0.711, RESET_B 0.711 |
+| sg13g2_dlhrq_1 | QINT_B | slow_1p08V_125C | device only | QINT 23.8/33.7, RESET_B 27.2/36.1 | QINT 27.4/40.9, RESET_B 31.4/43.9 | QINT 0.669, RESET_B 0.715 | 0.312 | QINT 0.669, RESET_B 0.669 |
+| sg13g2_dllr_1 | QINT_B | typ_1p20V_25C | device only | QINT 20.7/29.2, RESET_B 22.8/30.7 | QINT 21.6/34.0, RESET_B 23.8/35.8 | QINT 0.635, RESET_B 0.666 | 0.302 | QINT 0.635, RESET_B 0.635 |
+| sg13g2_dllr_1 | QINT_B | slow_1p08V_125C | device only | QINT 28.7/45.6, RESET_B 31.8/48.0 | QINT 33.1/55.4, RESET_B 36.7/58.4 | QINT 0.597, RESET_B 0.628 | 0.283 | QINT 0.597, RESET_B 0.597 |
+| sg13g2_dllrq_1 | QINT_B | typ_1p20V_25C | device only | QINT 17.0/21.4, RESET_B 19.4/22.9 | QINT 17.7/24.9, RESET_B 20.2/26.7 | QINT 0.711, RESET_B 0.758 | 0.332 | QINT 0.711, RESET_B 0.711 |
+| sg13g2_dllrq_1 | QINT_B | slow_1p08V_125C | device only | QINT 23.8/33.7, RESET_B 27.2/36.1 | QINT 27.4/40.9, RESET_B 31.4/43.9 | QINT 0.669, RESET_B 0.715 | 0.312 | QINT 0.669, RESET_B 0.669 |
+| sg13g2_lgcp_1 | NET3 | typ_1p20V_25C | device only | CLK 17.4/19.9, INT_GATE 15.0/18.4 | CLK 18.2/23.1, INT_GATE 15.6/21.4 | CLK 0.787, INT_GATE 0.732 | 0.338 | CLK 0.732, INT_GATE 0.732 |
+| sg13g2_lgcp_1 | NET3 | slow_1p08V_125C | device only | CLK 24.7/31.5, INT_GATE 21.1/29.0 | CLK 28.4/38.3, INT_GATE 24.3/35.3 | CLK 0.743, INT_GATE 0.689 | 0.317 | CLK 0.689, INT_GATE 0.689 |
+| sg13g2_nand2_1 | Y | typ_1p20V_25C | device only | A 29.6/41.8, B 31.8/43.3 | A 30.9/48.7, B 33.1/50.4 | A 0.635, B 0.657 | 0.306 | A 0.635, B 0.635 |
+| sg13g2_nand2_1 | Y | slow_1p08V_125C | device only | A 42.8/68.0, B 45.9/70.4 | A 49.3/82.6, B 52.9/85.6 | A 0.597, B 0.618 | 0.288 | A 0.597, B 0.597 |
+| sg13g2_nand2_2 | Y | typ_1p20V_25C | device only | A 17.6/25.5, B 19.7/27.0 | A 18.4/29.7, B 20.5/31.5 | A 0.618, B 0.652 | 0.292 | A 0.618, B 0.618 |
+| sg13g2_nand2_2 | Y | slow_1p08V_125C | device only | A 25.6/41.7, B 28.6/44.2 | A 29.5/50.7, B 33.0/53.7 | A 0.581, B 0.614 | 0.274 | A 0.581, B 0.581 |
+| sg13g2_nand2b_1 | Y | typ_1p20V_25C | device only | B 31.8/43.3, NET2 29.6/41.8 | B 33.1/50.4, NET2 30.9/48.7 | B 0.657, NET2 0.635 | 0.306 | B 0.635, NET2 0.635 |
+| sg13g2_nand2b_1 | Y | slow_1p08V_125C | device only | B 45.9/70.4, NET2 42.8/68.0 | B 52.9/85.6, NET2 49.3/82.6 | B 0.618, NET2 0.597 | 0.288 | B 0.597, NET2 0.597 |
+| sg13g2_nand2b_2 | Y | typ_1p20V_25C | device only | A 19.7/27.0, B 17.6/25.5 | A 20.5/31.5, B 18.4/29.7 | A 0.652, B 0.618 | 0.292 | A 0.618, B 0.618 |
+| sg13g2_nand2b_2 | Y | slow_1p08V_125C | device only | A 28.6/44.2, B 25.6/41.7 | A 33.0/53.7, B 29.5/50.7 | A 0.614, B 0.581 | 0.274 | A 0.581, B 0.581 |
+| sg13g2_nand3_1 | Y | typ_1p20V_25C | device only | A 31.6/67.0, B 33.8/70.0, C 35.9/71.5 | A 33.0/78.0, B 35.2/81.5, C 37.5/83.3 | A 0.423, B 0.432, C 0.450 | 0.132 | A 0.423, B 0.423, C 0.423 |
+| sg13g2_nand3_1 | Y | slow_1p08V_125C | device only | A 45.9/109.1, B 49.0/114.1, C 52.1/116.6 | A 52.8/132.7, B 56.4/138.7, C 60.0/141.7 | A 0.398, B 0.407, C 0.424 | 0.124 | A 0.398, B 0.398, C 0.398 |
+| sg13g2_nand3b_1 | Y | typ_1p20V_25C | device only | B 33.8/70.0, C 35.9/71.5, NET1 31.6/67.0 | B 35.2/81.5, C 37.5/83.3, NET1 33.0/78.0 | B 0.432, C 0.450, NET1 0.423 | 0.132 | B 0.423, C 0.423, NET1 0.423 |
+| sg13g2_nand3b_1 | Y | slow_1p08V_125C | device only | B 49.0/114.1, C 52.1/116.6, NET1 45.9/109.1 | B 56.4/138.7, C 60.0/141.7, NET1 52.8/132.7 | B 0.407, C 0.424, NET1 0.398 | 0.124 | B 0.398, C 0.398, NET1 0.398 |
+| sg13g2_nand4_1 | Y | typ_1p20V_25C | device only | A 33.7/95.0, B 35.8/99.6, C 37.9/102.6, D 40.0/104.1 | A 35.1/110.6, B 37.3/115.9, C 39.6/119.4, D 41.8/121.1 | A 0.317, B 0.322, C 0.331, D 0.345 | 0.072 | A 0.317, B 0.317, C 0.317, D 0.317 |
+| sg13g2_nand4_1 | Y | slow_1p08V_125C | device only | A 48.9/155.2, B 52.0/162.6, C 55.1/167.5, D 58.2/170.0 | A 56.3/188.6, B 59.9/197.6, C 63.5/203.6, D 67.1/206.6 | A 0.299, B 0.303, C 0.312, D 0.325 | 0.068 | A 0.299, B 0.299, C 0.299, D 0.299 |
+| sg13g2_nor2_1 | Y | typ_1p20V_25C | device only | A 61.3/22.6, B 58.5/20.6 | A 63.9/26.3, B 61.0/24.0 | A 2.428, B 2.539 | 5.322 | A 2.539, B 2.539 |
+| sg13g2_nor2_1 | Y | slow_1p08V_125C | device only | A 88.4/36.7, B 84.4/33.5 | A 101.9/44.6, B 97.3/40.7 | A 2.286, B 2.389 | 5.006 | A 2.389, B 2.389 |
+| sg13g2_nor2_2 | Y | typ_1p20V_25C | device only | A 37.3/14.2, B 34.5/12.2 | A 38.9/16.5, B 36.0/14.2 | A 2.362, B 2.539 | 5.492 | A 2.539, B 2.539 |
+| sg13g2_nor2_2 | Y | slow_1p08V_125C | device only | A 54.1/23.0, B 50.1/19.9 | A 62.3/28.0, B 57.7/24.1 | A 2.224, B 2.389 | 5.162 | A 2.389, B 2.389 |
+| sg13g2_nor2b_1 | Y | typ_1p20V_25C | device only | A 58.5/20.6, B 61.3/22.6 | A 61.0/24.0, B 63.9/26.3 | A 2.539, B 2.428 | 5.322 | A 2.539, B 2.539 |
+| sg13g2_nor2b_1 | Y | slow_1p08V_125C | device only | A 84.4/33.5, B 88.4/36.7 | A 97.3/40.7, B 101.9/44.6 | A 2.389, B 2.286 | 5.006 | A 2.389, B 2.389 |
+| sg13g2_nor2b_2 | Y | typ_1p20V_25C | device only | A 34.3/12.4, B 37.1/14.5 | A 35.8/14.5, B 38.7/16.9 | A 2.471, B 2.297 | 5.345 | A 2.471, B 2.471 |
+| sg13g2_nor2b_2 | Y | slow_1p08V_125C | device only | A 49.8/20.3, B 53.8/23.6 | A 57.4/24.7, B 62.0/28.7 | A 2.325, B 2.164 | 5.024 | A 2.325, B 2.325 |
+| sg13g2_nor3_1 | Y | typ_1p20V_25C | device only | A 101.6/24.9, B 98.8/23.0, C 93.2/21.1 | A 106.0/28.9, B 103.0/26.7, C 97.2/24.5 | A 3.660, B 3.854, C 3.964 | 12.964 | A 3.964, B 3.964, C 3.964 |
+| sg13g2_nor3_1 | Y | slow_1p08V_125C | device only | A 146.8/40.4, B 142.8/37.3, C 134.7/34.2 | A 169.1/49.1, B 164.5/45.4, C 155.3/41.6 | A 3.447, B 3.628, C 3.730 | 12.188 | A 3.730, B 3.730, C 3.730 |
+| sg13g2_nor3_2 | Y | typ_1p20V_25C | device only | A 65.0/17.3, B 62.2/15.3, C 56.6/13.3 | A 67.8/20.1, B 64.9/17.8, C 59.0/15.5 | A 3.373, B 3.645, C 3.809 | 13.126 | A 3.809, B 3.809, C 3.809 |
+| sg13g2_nor3_2 | Y | slow_1p08V_125C | device only | A 94.4/28.2, B 90.4/25.0, C 82.4/21.8 | A 108.8/34.2, B 104.2/30.4, C 94.9/26.5 | A 3.179, B 3.432, C 3.584 | 12.324 | A 3.584, B 3.584, C 3.584 |
+| sg13g2_nor4_1 | Y | typ_1p20V_25C | device only | A 146.7/28.9, B 143.9/26.9, C 138.3/24.9, D 129.9/22.9 | A 153.1/33.6, B 150.1/31.3, C 144.3/29.0, D 135.5/26.7 | A 4.557, B 4.798, C 4.978, D 5.079 | 22.947 | A 5.079, B 5.079, C 5.079, D 5.079 |
+| sg13g2_nor4_1 | Y | slow_1p08V_125C | device only | A 212.2/46.9, B 208.2/43.7, C 200.2/40.5, D 188.1/37.3 | A 244.6/57.0, B 239.9/53.1, C 230.7/49.2, D 216.8/45.4 | A 4.292, B 4.518, C 4.685, D 4.779 | 21.561 | A 4.779, B 4.779, C 4.779, D 4.779 |
+| sg13g2_nor4_2 | Y | typ_1p20V_25C | device only | A 98.7/20.4, B 95.9/18.4, C 90.3/16.4, D 81.9/14.5 | A 103.0/23.7, B 100.1/21.4, C 94.2/19.1, D 85.5/16.8 | A 4.340, B 4.670, C 4.926, D 5.079 | 24.487 | A 5.079, B 5.079, C 5.079, D 5.079 |
+| sg13g2_nor4_2 | Y | slow_1p08V_125C | device only | A 143.6/33.3, B 139.5/30.1, C 131.5/26.9, D 119.5/23.7 | A 165.4/40.4, B 160.8/36.6, C 151.6/32.7, D 137.7/28.8 | A 4.093, B 4.400, C 4.638, D 4.779 | 22.966 | A 4.779, B 4.779, C 4.779, D 4.779 |
+| sg13g2_or2_1 | NET2 | typ_1p20V_25C | device only | A 31.4/12.2, B 28.6/10.2 | A 32.8/14.2, B 29.9/11.9 | A 2.311, B 2.517 | 5.526 | A 2.517, B 2.517 |
+| sg13g2_or2_1 | NET2 | slow_1p08V_125C | device only | A 44.1/19.3, B 40.1/16.1 | A 50.8/23.4, B 46.2/19.5 | A 2.171, B 2.368 | 5.210 | A 2.368, B 2.368 |
+| sg13g2_or2_2 | NET2 | typ_1p20V_25C | device only | A 49.6/18.7, B 46.8/16.7 | A 51.8/21.7, B 48.9/19.4 | A 2.382, B 2.517 | 5.334 | A 2.517, B 2.517 |
+| sg13g2_or2_2 | NET2 | slow_1p08V_125C | device only | A 68.6/29.1, B 64.6/25.8 | A 79.0/35.3, B 74.4/31.4 | A 2.237, B 2.368 | 5.030 | A 2.368, B 2.368 |
+| sg13g2_or3_1 | NET1 | typ_1p20V_25C | device only | A 49.5/16.4, B 46.7/14.0, C 41.1/11.6 | A 51.7/19.1, B 48.7/16.3, C 42.9/13.5 | A 2.710, B 2.991, C 3.171 | 11.459 | A 3.171, B 3.171, C 3.171 |
+| sg13g2_or3_1 | NET1 | slow_1p08V_125C | device only | A 70.1/26.1, B 66.1/22.3, C 58.0/18.4 | A 80.7/31.7, B 76.1/27.1, C 66.9/22.4 | A 2.546, B 2.813, C 2.984 | 10.807 | A 2.984, B 2.984, C 2.984 |
+| sg13g2_or3_2 | NET1 | typ_1p20V_25C | device only | A 72.4/22.9, B 69.6/20.5, C 64.0/18.1 | A 75.6/26.6, B 72.7/23.8, C 66.8/21.1 | A 2.841, B 3.048, C 3.171 | 10.762 | A 3.171, B 3.171, C 3.171 |
+| sg13g2_or3_2 | NET1 | slow_1p08V_125C | device only | A 100.9/35.9, B 96.9/32.0, C 88.8/28.2 | A 116.2/43.6, B 111.6/39.0, C 102.4/34.3 | A 2.666, B 2.865, C 2.984 | 10.163 | A 2.984, B 2.984, C 2.984 |
+| sg13g2_or4_1 | NET1 | typ_1p20V_25C | device only | A 77.0/19.9, B 74.2/17.5, C 68.6/15.1, D 60.2/12.8 | A 80.3/23.2, B 77.4/20.4, C 71.6/17.6, D 62.8/14.9 | A 3.470, B 3.797, C 4.062, D 4.228 | 21.638 | A 4.228, B 4.228, C 4.228, D 4.228 |
+| sg13g2_or4_1 | NET1 | slow_1p08V_125C | device only | A 109.5/31.8, B 105.5/28.0, C 97.5/24.2, D 85.4/20.4 | A 126.2/38.7, B 121.6/34.0, C 112.3/29.4, D 98.4/24.7 | A 3.261, B 3.571, C 3.821, D 3.978 | 20.396 | A 3.978, B 3.978, C 3.978, D 3.978 |
+| sg13g2_or4_2 | NET1 | typ_1p20V_25C | device only | A 107.6/26.4, B 104.8/24.0, C 99.2/21.6, D 90.8/19.2 | A 112.2/30.7, B 109.3/27.9, C 103.5/25.2, D 94.7/22.4 | A 3.656, B 3.914, C 4.112, D 4.228 | 20.046 | A 4.228, B 4.228, C 4.228, D 4.228 |
+| sg13g2_or4_2 | NET1 | slow_1p08V_125C | device only | A 150.6/41.6, B 146.6/37.8, C 138.5/34.0, D 126.5/30.1 | A 173.5/50.6, B 168.9/45.9, C 159.6/41.3, D 145.8/36.6 | A 3.430, B 3.676, C 3.866, D 3.978 | 18.940 | A 3.978, B 3.978, C 3.978, D 3.978 |
+| sg13g2_sdfrbp_1 | NET2 | typ_1p20V_25C | device only | NET5 14.8/13.8, RESET_B 18.1/15.3 | NET5 15.5/16.1, RESET_B 18.8/17.9 | NET5 0.961, RESET_B 1.055 | 0.433 | NET5 0.961, RESET_B 0.961 |
+| sg13g2_sdfrbp_1 | NET2 | slow_1p08V_125C | device only | NET5 21.0/22.0, RESET_B 25.7/24.4 | NET5 24.2/26.7, RESET_B 29.6/29.7 | NET5 0.904, RESET_B 0.995 | 0.406 | NET5 0.904, RESET_B 0.904 |
+| sg13g2_sdfrbp_2 | NET2 | typ_1p20V_25C | device only | NET5 14.8/13.8, RESET_B 18.1/15.3 | NET5 15.5/16.1, RESET_B 18.8/17.9 | NET5 0.961, RESET_B 1.055 | 0.433 | NET5 0.961, RESET_B 0.961 |
+| sg13g2_sdfrbp_2 | NET2 | slow_1p08V_125C | device only | NET5 21.0/22.0, RESET_B 25.7/24.4 | NET5 24.2/26.7, RESET_B 29.6/29.7 | NET5 0.904, RESET_B 0.995 | 0.406 | NET5 0.904, RESET_B 0.904 |
+| sg13g2_sdfrbpq_1 | NET2 | typ_1p20V_25C | device only | NET5 33.0/30.8, RESET_B 36.3/32.3 | NET5 34.5/35.9, RESET_B 37.8/37.6 | NET5 0.961, RESET_B 1.006 | 0.458 | NET5 0.961, RESET_B 0.961 |
+| sg13g2_sdfrbpq_1 | NET2 | slow_1p08V_125C | device only | NET5 45.4/47.6, RESET_B 50.1/50.1 | NET5 52.3/57.9, RESET_B 57.8/60.9 | NET5 0.904, RESET_B 0.949 | 0.430 | NET5 0.904, RESET_B 0.904 |
+| sg13g2_sdfrbpq_2 | NET2 | typ_1p20V_25C | device only | NET5 51.2/47.8, RESET_B 54.5/49.3 | NET5 53.5/55.6, RESET_B 56.8/57.4 | NET5 0.961, RESET_B 0.990 | 0.466 | NET5 0.961, RESET_B 0.961 |
+| sg13g2_sdfrbpq_2 | NET2 | slow_1p08V_125C | device only | NET5 69.9/73.2, RESET_B 74.6/75.7 | NET5 80.5/89.0, RESET_B 85.9/92.0 | NET5 0.904, RESET_B 0.934 | 0.437 | NET5 0.904, RESET_B 0.904 |
+| sg13g2_slgcp_1 | NET5 | typ_1p20V_25C | device only | CLK 17.4/19.9, INT_GATE 15.0/18.4 | CLK 18.2/23.1, INT_GATE 15.6/21.4 | CLK 0.787, INT_GATE 0.732 | 0.338 | CLK 0.732, INT_GATE 0.732 |
+| sg13g2_slgcp_1 | NET5 | slow_1p08V_125C | device only | CLK 24.7/31.5, INT_GATE 21.1/29.0 | CLK 28.4/38.3, INT_GATE 24.3/35.3 | CLK 0.743, INT_GATE 0.689 | 0.317 | CLK 0.689, INT_GATE 0.689 |
+| sg13g2_xnor2_1 | NET1 | typ_1p20V_25C | device only | A 17.4/19.9, B 15.0/18.4 | A 18.2/23.1, B 15.6/21.4 | A 0.787, B 0.732 | 0.338 | A 0.732, B 0.732 |
+| sg13g2_xnor2_1 | NET1 | slow_1p08V_125C | device only | A 24.7/31.5, B 21.1/29.0 | A 28.4/38.3, B 24.3/35.3 | A 0.743, B 0.689 | 0.317 | A 0.689, B 0.689 |
+| sg13g2_xor2_1 | NET1 | typ_1p20V_25C | device only | A 27.5/12.9, B 24.7/10.5 | A 28.7/15.0, B 25.8/12.2 | A 1.918, B 2.114 | 4.708 | A 2.114, B 2.114 |
+| sg13g2_xor2_1 | NET1 | slow_1p08V_125C | device only | A 38.7/20.3, B 34.7/16.5 | A 44.6/24.7, B 39.9/20.1 | A 1.802, B 1.989 | 4.439 | A 1.989, B 1.989 |
+
+## Switching thresholds
+
+V_1 switches one input with the others at their enabling level, and V_n switches every input together (Static CMOS Logic Circuits, Section 4.4), from each corner's K and V_T. The deck uses V_DD + V_TP with V_TP negative. The NOR page of the notes prints V_DD - V_TP, whose V_1 / V_n stand in the last column.
+
+| Cell | Output | Corner | V_1 (V) | V_n (V) | NOR page form (V) |
+|---|---|---|---|---|---|
+| sg13g2_and2_1 | NET4 | typ_1p20V_25C | 0.634 (each input) | 0.670 |  |
+| sg13g2_and2_1 | NET4 | slow_1p08V_125C | 0.563 (each input) | 0.590 |  |
+| sg13g2_and2_2 | NET1 | typ_1p20V_25C | 0.634 (each input) | 0.670 |  |
+| sg13g2_and2_2 | NET1 | slow_1p08V_125C | 0.563 (each input) | 0.590 |  |
+| sg13g2_and3_1 | NET2 | typ_1p20V_25C | 0.655 (each input) | 0.709 |  |
+| sg13g2_and3_1 | NET2 | slow_1p08V_125C | 0.579 (each input) | 0.620 |  |
+| sg13g2_and3_2 | NET2 | typ_1p20V_25C | 0.655 (each input) | 0.709 |  |
+| sg13g2_and3_2 | NET2 | slow_1p08V_125C | 0.579 (each input) | 0.620 |  |
+| sg13g2_and4_1 | NET1 | typ_1p20V_25C | 0.670 (each input) | 0.733 |  |
+| sg13g2_and4_1 | NET1 | slow_1p08V_125C | 0.590 (each input) | 0.638 |  |
+| sg13g2_and4_2 | NET1 | typ_1p20V_25C | 0.670 (each input) | 0.733 |  |
+| sg13g2_and4_2 | NET1 | slow_1p08V_125C | 0.590 (each input) | 0.638 |  |
+| sg13g2_dfrbp_1 | NET2 | typ_1p20V_25C | 0.619 (each input) | 0.656 |  |
+| sg13g2_dfrbp_1 | NET2 | slow_1p08V_125C | 0.552 (each input) | 0.580 |  |
+| sg13g2_dfrbp_2 | NET2 | typ_1p20V_25C | 0.619 (each input) | 0.656 |  |
+| sg13g2_dfrbp_2 | NET2 | slow_1p08V_125C | 0.552 (each input) | 0.580 |  |
+| sg13g2_dfrbpq_1 | NET2 | typ_1p20V_25C | 0.619 (each input) | 0.656 |  |
+| sg13g2_dfrbpq_1 | NET2 | slow_1p08V_125C | 0.552 (each input) | 0.580 |  |
+| sg13g2_dfrbpq_2 | NET2 | typ_1p20V_25C | 0.619 (each input) | 0.656 |  |
+| sg13g2_dfrbpq_2 | NET2 | slow_1p08V_125C | 0.552 (each input) | 0.580 |  |
+| sg13g2_dlhr_1 | QINT_B | typ_1p20V_25C | 0.641 (each input) | 0.677 |  |
+| sg13g2_dlhr_1 | QINT_B | slow_1p08V_125C | 0.569 (each input) | 0.596 |  |
+| sg13g2_dlhrq_1 | QINT_B | typ_1p20V_25C | 0.635 (each input) | 0.671 |  |
+| sg13g2_dlhrq_1 | QINT_B | slow_1p08V_125C | 0.564 (each input) | 0.591 |  |
+| sg13g2_dllr_1 | QINT_B | typ_1p20V_25C | 0.641 (each input) | 0.677 |  |
+| sg13g2_dllr_1 | QINT_B | slow_1p08V_125C | 0.569 (each input) | 0.596 |  |
+| sg13g2_dllrq_1 | QINT_B | typ_1p20V_25C | 0.635 (each input) | 0.671 |  |
+| sg13g2_dllrq_1 | QINT_B | slow_1p08V_125C | 0.564 (each input) | 0.591 |  |
+| sg13g2_lgcp_1 | NET3 | typ_1p20V_25C | 0.634 (each input) | 0.670 |  |
+| sg13g2_lgcp_1 | NET3 | slow_1p08V_125C | 0.563 (each input) | 0.590 |  |
+| sg13g2_nand2_1 | Y | typ_1p20V_25C | 0.641 (each input) | 0.677 |  |
+| sg13g2_nand2_1 | Y | slow_1p08V_125C | 0.569 (each input) | 0.596 |  |
+| sg13g2_nand2_2 | Y | typ_1p20V_25C | 0.643 (each input) | 0.678 |  |
+| sg13g2_nand2_2 | Y | slow_1p08V_125C | 0.570 (each input) | 0.597 |  |
+| sg13g2_nand2b_1 | Y | typ_1p20V_25C | 0.641 (each input) | 0.677 |  |
+| sg13g2_nand2b_1 | Y | slow_1p08V_125C | 0.569 (each input) | 0.596 |  |
+| sg13g2_nand2b_2 | Y | typ_1p20V_25C | 0.643 (each input) | 0.678 |  |
+| sg13g2_nand2b_2 | Y | slow_1p08V_125C | 0.570 (each input) | 0.597 |  |
+| sg13g2_nand3_1 | Y | typ_1p20V_25C | 0.662 (each input) | 0.715 |  |
+| sg13g2_nand3_1 | Y | slow_1p08V_125C | 0.585 (each input) | 0.624 |  |
+| sg13g2_nand3b_1 | Y | typ_1p20V_25C | 0.662 (each input) | 0.715 |  |
+| sg13g2_nand3b_1 | Y | slow_1p08V_125C | 0.585 (each input) | 0.624 |  |
+| sg13g2_nand4_1 | Y | typ_1p20V_25C | 0.677 (each input) | 0.738 |  |
+| sg13g2_nand4_1 | Y | slow_1p08V_125C | 0.596 (each input) | 0.642 |  |
+| sg13g2_nor2_1 | Y | typ_1p20V_25C | 0.569 (each input) | 0.537 | 0.841 / 0.752 |
+| sg13g2_nor2_1 | Y | slow_1p08V_125C | 0.512 (each input) | 0.487 | 0.796 / 0.712 |
+| sg13g2_nor2_2 | Y | typ_1p20V_25C | 0.569 (each input) | 0.537 | 0.841 / 0.752 |
+| sg13g2_nor2_2 | Y | slow_1p08V_125C | 0.512 (each input) | 0.487 | 0.796 / 0.712 |
+| sg13g2_nor2b_1 | Y | typ_1p20V_25C | 0.569 (each input) | 0.537 | 0.841 / 0.752 |
+| sg13g2_nor2b_1 | Y | slow_1p08V_125C | 0.512 (each input) | 0.487 | 0.796 / 0.712 |
+| sg13g2_nor2b_2 | Y | typ_1p20V_25C | 0.571 (each input) | 0.538 | 0.845 / 0.756 |
+| sg13g2_nor2b_2 | Y | slow_1p08V_125C | 0.514 (each input) | 0.488 | 0.799 / 0.716 |
+| sg13g2_nor3_1 | Y | typ_1p20V_25C | 0.548 (each input) | 0.502 | 0.783 / 0.660 |
+| sg13g2_nor3_1 | Y | slow_1p08V_125C | 0.496 (each input) | 0.460 | 0.741 / 0.625 |
+| sg13g2_nor3_2 | Y | typ_1p20V_25C | 0.550 (each input) | 0.504 | 0.788 / 0.663 |
+| sg13g2_nor3_2 | Y | slow_1p08V_125C | 0.497 (each input) | 0.461 | 0.746 / 0.628 |
+| sg13g2_nor4_1 | Y | typ_1p20V_25C | 0.537 (each input) | 0.485 | 0.752 / 0.611 |
+| sg13g2_nor4_1 | Y | slow_1p08V_125C | 0.487 (each input) | 0.445 | 0.712 / 0.579 |
+| sg13g2_nor4_2 | Y | typ_1p20V_25C | 0.537 (each input) | 0.485 | 0.752 / 0.611 |
+| sg13g2_nor4_2 | Y | slow_1p08V_125C | 0.487 (each input) | 0.445 | 0.712 / 0.579 |
+| sg13g2_or2_1 | NET2 | typ_1p20V_25C | 0.570 (each input) | 0.537 | 0.842 / 0.753 |
+| sg13g2_or2_1 | NET2 | slow_1p08V_125C | 0.513 (each input) | 0.487 | 0.797 / 0.714 |
+| sg13g2_or2_2 | NET2 | typ_1p20V_25C | 0.570 (each input) | 0.537 | 0.842 / 0.753 |
+| sg13g2_or2_2 | NET2 | slow_1p08V_125C | 0.513 (each input) | 0.487 | 0.797 / 0.714 |
+| sg13g2_or3_1 | NET1 | typ_1p20V_25C | 0.558 (each input) | 0.511 | 0.812 / 0.682 |
+| sg13g2_or3_1 | NET1 | slow_1p08V_125C | 0.504 (each input) | 0.466 | 0.768 / 0.646 |
+| sg13g2_or3_2 | NET1 | typ_1p20V_25C | 0.558 (each input) | 0.511 | 0.812 / 0.682 |
+| sg13g2_or3_2 | NET1 | slow_1p08V_125C | 0.504 (each input) | 0.466 | 0.768 / 0.646 |
+| sg13g2_or4_1 | NET1 | typ_1p20V_25C | 0.545 (each input) | 0.490 | 0.775 / 0.627 |
+| sg13g2_or4_1 | NET1 | slow_1p08V_125C | 0.493 (each input) | 0.450 | 0.734 / 0.594 |
+| sg13g2_or4_2 | NET1 | typ_1p20V_25C | 0.545 (each input) | 0.490 | 0.775 / 0.627 |
+| sg13g2_or4_2 | NET1 | slow_1p08V_125C | 0.493 (each input) | 0.450 | 0.734 / 0.594 |
+| sg13g2_sdfrbp_1 | NET2 | typ_1p20V_25C | 0.619 (each input) | 0.656 |  |
+| sg13g2_sdfrbp_1 | NET2 | slow_1p08V_125C | 0.552 (each input) | 0.580 |  |
+| sg13g2_sdfrbp_2 | NET2 | typ_1p20V_25C | 0.619 (each input) | 0.656 |  |
+| sg13g2_sdfrbp_2 | NET2 | slow_1p08V_125C | 0.552 (each input) | 0.580 |  |
+| sg13g2_sdfrbpq_1 | NET2 | typ_1p20V_25C | 0.619 (each input) | 0.656 |  |
+| sg13g2_sdfrbpq_1 | NET2 | slow_1p08V_125C | 0.552 (each input) | 0.580 |  |
+| sg13g2_sdfrbpq_2 | NET2 | typ_1p20V_25C | 0.619 (each input) | 0.656 |  |
+| sg13g2_sdfrbpq_2 | NET2 | slow_1p08V_125C | 0.552 (each input) | 0.580 |  |
+| sg13g2_slgcp_1 | NET5 | typ_1p20V_25C | 0.634 (each input) | 0.670 |  |
+| sg13g2_slgcp_1 | NET5 | slow_1p08V_125C | 0.563 (each input) | 0.590 |  |
+| sg13g2_xnor2_1 | NET1 | typ_1p20V_25C | 0.634 (each input) | 0.670 |  |
+| sg13g2_xnor2_1 | NET1 | slow_1p08V_125C | 0.563 (each input) | 0.590 |  |
+| sg13g2_xor2_1 | NET1 | typ_1p20V_25C | 0.578 (each input) | 0.545 | 0.866 / 0.775 |
+| sg13g2_xor2_1 | NET1 | slow_1p08V_125C | 0.520 (each input) | 0.493 | 0.819 / 0.734 |
+
 ## Other stages
 
 | Cell | Inverter | Complex | Pass | Open | Wide | Bridge |
@@ -133,18 +319,87 @@ The JSON summary gives the effective K of each inverter and complex stage. Pass,
 
 ## Cells not reduced or not analysed
 
+- sg13g2_a21o_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_a21o_2: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_a21oi_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_a21oi_2: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_a221oi_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_a22oi_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_and2_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_and2_2: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_and3_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_and3_2: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_and4_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_and4_2: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
 - sg13g2_antennanp: only DANTENNA, DPANTENNA devices, which are not analysed
-- sg13g2_dfrbp_1: NET4, NET5: pass, MN9, MP9 join two outputs, so the stage is not reduced
-- sg13g2_dfrbp_2: NET4, NET5: pass, MN9, MP9 join two outputs, so the stage is not reduced
-- sg13g2_dfrbpq_1: NET4, NET5: pass, MN9, MP9 join two outputs, so the stage is not reduced
-- sg13g2_dfrbpq_2: NET4, NET5: pass, MN9, MP9 join two outputs, so the stage is not reduced
+- sg13g2_buf_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_buf_16: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_buf_2: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_buf_4: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_buf_8: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_decap_4: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_decap_8: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_dfrbp_1: NET4, NET5: pass, MN9, MP9 join two outputs, so the stage is not reduced; no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_dfrbp_2: NET4, NET5: pass, MN9, MP9 join two outputs, so the stage is not reduced; no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_dfrbpq_1: NET4, NET5: pass, MN9, MP9 join two outputs, so the stage is not reduced; no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_dfrbpq_2: NET4, NET5: pass, MN9, MP9 join two outputs, so the stage is not reduced; no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_dlhq_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_dlhr_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_dlhrq_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_dllr_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_dllrq_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_dlygate4sd1_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_dlygate4sd2_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_dlygate4sd3_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_ebufn_2: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_ebufn_4: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_ebufn_8: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_einvn_2: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_einvn_4: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_einvn_8: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
 - sg13g2_fill_1: no devices
 - sg13g2_fill_2: no devices
 - sg13g2_fill_4: no devices
 - sg13g2_fill_8: no devices
-- sg13g2_sdfrbp_1: NET4, NET5: pass, MN15, MP15 join two outputs, so the stage is not reduced
-- sg13g2_sdfrbp_2: NET4, NET5: pass, MN15, MP15 join two outputs, so the stage is not reduced
-- sg13g2_sdfrbpq_1: NET4, NET5: pass, MN15, MP15 join two outputs, so the stage is not reduced
-- sg13g2_sdfrbpq_2: NET4, NET5: pass, MN15, MP15 join two outputs, so the stage is not reduced
-- sg13g2_tiehi: L_HI: open, only one network reaches a supply; NET1: open, only one network reaches a supply; NET2: open, only one network reaches a supply; NET3: open, only one network reaches a supply
-- sg13g2_tielo: L_LO: open, only one network reaches a supply; NET1: open, only one network reaches a supply; NET2: open, only one network reaches a supply; NET3: open, only one network reaches a supply
+- sg13g2_inv_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_inv_16: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_inv_2: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_inv_4: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_inv_8: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_lgcp_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_mux2_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_mux2_2: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_mux4_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_nand2_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_nand2_2: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_nand2b_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_nand2b_2: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_nand3_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_nand3b_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_nand4_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_nor2_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_nor2_2: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_nor2b_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_nor2b_2: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_nor3_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_nor3_2: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_nor4_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_nor4_2: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_o21ai_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_or2_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_or2_2: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_or3_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_or3_2: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_or4_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_or4_2: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_sdfbbp_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_sdfrbp_1: NET4, NET5: pass, MN15, MP15 join two outputs, so the stage is not reduced; no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_sdfrbp_2: NET4, NET5: pass, MN15, MP15 join two outputs, so the stage is not reduced; no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_sdfrbpq_1: NET4, NET5: pass, MN15, MP15 join two outputs, so the stage is not reduced; no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_sdfrbpq_2: NET4, NET5: pass, MN15, MP15 join two outputs, so the stage is not reduced; no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_sighold: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_slgcp_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_tiehi: L_HI: open, only one network reaches a supply; NET1: open, only one network reaches a supply; NET2: open, only one network reaches a supply; NET3: open, only one network reaches a supply; no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_tielo: L_LO: open, only one network reaches a supply; NET1: open, only one network reaches a supply; NET2: open, only one network reaches a supply; NET3: open, only one network reaches a supply; no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_xnor2_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone
+- sg13g2_xor2_1: no wiring capacitance in the netlist, so the Elmore estimate and the delay prediction use device capacitance alone

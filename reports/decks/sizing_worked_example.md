@@ -25,6 +25,6 @@ The printed K_peff = 7.4e-4 A/V² does not agree with W_P = 28.56 µm. It and K_
 
 The notes' widths before rounding give t_r = 0.5004 ns and t_f = 0.5008 ns in the general form. t_r is 0.07 % above and t_f 0.17 % above the 0.5 ns requirement. The rounded widths of nor2_worked_example_rounded (29 µm and 7 µm) give t_r = 0.4928 ns and t_f = 0.4937 ns in the general form, and t_r = 0.4869 ns and t_f = 0.4898 ns in the example's form.
 
-The calculator in `decks/stacks.py` takes the general form unless told otherwise, which squares (1 - α) in the first term as the transient section of the same notes does. The example writes (α_P - 0.1)/(1 - α_P) unsquared, and its column is printed beside the general one only. The sizing deck itself judges K_N/K_P and computes no delay.
+The calculator in `decks/stacks.py` takes the general form unless told otherwise, which squares (1 - α) in the first term as the transient section of the same notes does. The example writes (α_P - 0.1)/(1 - α_P) unsquared, and its column is printed beside the general one only. The sizing deck's own delays are 50 % delays and take no part in this page.
 
 This page is a comparison of the notes with the calculator and never a pass mark. No limit applies to the difference column.
