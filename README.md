@@ -236,19 +236,22 @@ The thresholds of reports/study/thresholds.md put V_n within 18 mV of the formul
 
 ## Run times
 
-Measured by `bash .ci/run` on a clean clone of commit 11f2246 on 2026-12-19, with an empty HOME, on 8 cores:
+Measured by `bash .ci/run` on a clean clone of commit b10019e on 2026-12-20, with an empty HOME, on 8 cores:
 
 | Stage | Wall (s) | CPU, user + system (s) |
 |---|---|---|
-| venv (pip install) | 14.3 | 14.0 |
-| lclayout-env (pip install) | 46.2 | 45.4 |
-| layout, LEF, extraction | 2.5 | 3.9 |
-| ratio and widths | 0.7 | 2.3 |
-| decks (template and sizing decks on our two cells and the kit's 84, and the worked example) | 11.6 | 12.9 |
-| lclayout-rules (one kit DRC run) | 23.4 | 25.1 |
-| lclayout (two cells, signoff's drc, lvs, abutment and lef) | 23.2 | 76.1 |
-| test: pytest (485 and 42 tests) and `signoff run signoff/clerva.toml` with its two faults | 139.0 | 258.0 |
-| whole CI run | 264 | 441 |
+| venv (pip install) | 20.5 | 20.1 |
+| lclayout-env (pip install) | 55.4 | 54.1 |
+| layout, LEF, extraction | 3.1 | 4.5 |
+| ratio (K, V_T and capacitance, 8 ngspice runs) and widths | 1.2 | 3.8 |
+| decks (template and sizing decks on our two cells and the kit's 84, and the worked example) | 12.4 | 13.8 |
+| lclayout-rules (one kit DRC run) | 23.0 | 24.6 |
+| lclayout (two cells, signoff's drc, lvs, abutment and lef) | 22.6 | 63.9 |
+| test, of which: | 174.7 | 355.7 |
+| study (`signoff sim` on the risefall and vth benches at both corners, 32 ngspice runs) | 9.6 | 42.0 |
+| pytest (666 tests in .venv, 42 in .venv-lclayout) | 131.2 | 151.1 |
+| `signoff run signoff/clerva.toml` with its two faults | 27.7 | 152.8 |
+| whole CI run | 320 | 547 |
 
 The whole run's CPU is the sum of its timed stages, so it leaves out the apt-get step. Every stage is far inside its line of the plan's budget.
 
