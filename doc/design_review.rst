@@ -247,7 +247,7 @@ The shared design review of the four work orders (the lclayout technology file, 
      - On balanced gates the simulated ratio is near 1. A prediction p = 0.90 against 1.00 is 10 % off, and the swapped 1/p = 1.11 is 11 % off, so both pass.
      - high
      - t_pLH and t_pHL are tested each in ps against a second simulation, on a NAND3 with W_P = W_N = 0.74 um, whose ratio is far from 1.
-     - tests/test_sizing_prediction.py runs a plain ngspice step deck on that NAND3 for the top and the bottom input. The deck's ratio is 0.641 and 0.684 against 0.687 and 0.732 simulated, inside 15 %, and its swapped ratio is more than 30 % off. Each edge is held within 35 % (the deck is 16 to 25 % short of ngspice, the step formula having no velocity saturation). test_swapped_or_doubled_edges_fail checks that a swapped pair, a doubled rise or a halved fall fails one of these.
+     - tests/test_sizing_prediction.py runs a plain ngspice step deck on that NAND3 for the top and the bottom input. In its run on this machine the deck's ratio was 0.641 and 0.684 against 0.687 and 0.732 simulated, inside 15 %, while the swapped ratio is more than twice as far off as that limit. Each edge is held within 35 %, and the deck's delays were 15 to 26 % short of ngspice's. test_swapped_or_doubled_edges_fail checks that a swapped pair, a doubled rise or a halved fall fails one of these.
    * - 16
      - The lclayout technology folder hid or was hidden by the package.
      - A project folder named lclayout/ shadows the installed package on Python's path, or is shadowed by it, and tests that import lclayout cannot run in the project's .venv, which does not hold lclayout.

@@ -332,3 +332,21 @@ def test_config_missing(case, tmp_path):
 
 def test_cells_option_without_rows(case, tmp_path):
     assert_cannot_run(run_tables(case, tmp_path / "out", "--cells", "nokit_nand2"), "nokit_nand2")
+
+
+def test_stages_without_a_prediction_are_passed_over(case, tmp_path):
+    path = case / "sizing" / "nand2_case-extracted" / "sizing.json"
+    report = json.loads(path.read_text())
+    stages = report["cells"]["nand2_case"]["stages"]
+    stages.insert(0, {"output": "YB", "kind": "inverter", "prediction": None, "thresholds": None})
+    path.write_text(json.dumps(report))
+    result = run_tables(case, tmp_path / "out")
+    assert result.returncode == 0, result.stderr
+    assert pages(tmp_path / "out") == pages_of_clean_case(tmp_path)
+
+
+def pages_of_clean_case(tmp_path):
+    folder = tmp_path / "clean"
+    shutil.copytree(CASE, folder)
+    assert run_tables(folder, tmp_path / "clean_out").returncode == 0
+    return pages(tmp_path / "clean_out")

@@ -302,7 +302,7 @@ def read_gate(folder, cell, corners):
     found = report.get("cells", {}).get(cell) if isinstance(report, dict) else None
     if not isinstance(found, dict):
         raise StudyError(f"{path} has no cell {cell}")
-    stages = [stage for stage in found.get("stages", []) if isinstance(stage, dict) and "prediction" in stage]
+    stages = [stage for stage in found.get("stages", []) if isinstance(stage, dict) and stage.get("prediction")]
     if len(stages) != 1:
         raise StudyError(f"{path}: {cell} has {len(stages)} stages with a prediction, and the study takes exactly one")
     stage = stages[0]
