@@ -12,6 +12,8 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
+from benches import gate
+
 CONFIG = Path("signoff/clerva.toml")
 HEADER = ["row", "where", "value", "unit", "netlist"]
 KINDS = ("risefall", "vth")
@@ -316,7 +318,7 @@ def read_gate(folder, cell, corners):
         raise StudyError(f"{path}: the predicted stage of {cell} has no list of input_names")
 
     # name each input as the benches spell it
-    figures = {one: re.sub(r"[^a-z0-9_]", "_", one.lower()) for one in inputs}
+    figures = {one: gate.figure_name(one) for one in inputs}
     if len(set(figures.values())) != len(inputs) or ALL in figures.values():
         raise StudyError(f"{path}: the inputs {', '.join(inputs)} of {cell} do not give distinct figure names")
 
