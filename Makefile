@@ -20,7 +20,7 @@ KIT := ihp-sg13g2/libs.ref/sg13g2_stdcell
 export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv lclayout-env gds lef extract ratio widths views decks template-deck sizing-deck sizing-example deck-bench lclayout-rules lclayout lclayout-test study reports test clean
+.PHONY: all venv lclayout-env gds lef extract ratio widths views decks template-deck sizing-deck sizing-example hardening-deck deck-bench lclayout-rules lclayout lclayout-test study reports test clean
 
 all: views widths extract decks
 
@@ -79,7 +79,7 @@ build/lclayout/trial.json: lctech/rules.py lctech/sg13g2_tech.py lctech/finish.p
 	$(PYTHON) -m lctech.trial $(LCLAYOUT_CELLS) --out build/lclayout --report reports/lclayout.md
 
 # checking decks; the kit's paths stay as $PDK_ROOT in the reports
-decks: template-deck sizing-deck sizing-example
+decks: template-deck sizing-deck sizing-example hardening-deck
 
 template-deck: gds
 	for cell in $(CELL); do \
@@ -111,6 +111,12 @@ sizing-example: venv
 	@mkdir -p reports/decks
 	cp build/decks/sizing_example/sizing_worked_example.md reports/decks/sizing_worked_example.md
 
+# storage loops and DICE rings of the kit's cells, with roles from its typical Liberty
+hardening-deck: venv
+	$(TIMER) $(PYTHON) -m decks.hardening --netlist '$$PDK_ROOT/$(KIT)/cdl/sg13g2_stdcell.cdl' \
+	  --liberty '$$PDK_ROOT/$(KIT)/lib/sg13g2_stdcell_$(TYPICAL).lib' \
+	  --out build/decks/hardening/sg13g2_stdcell; test $$? -le 1
+
 # deck against the kit's DRC on the same GDS, timed one after the other
 deck-bench: venv
 	$(PYTHON) -m benches.deck_speed --out build/deck_bench
@@ -134,8 +140,10 @@ study: sizing-deck
 
 reports:
 	@test -n "$$(ls build/study/*.md 2>/dev/null)" || { echo "reports: build/study holds no tables, run make study"; exit 1; }
-	@mkdir -p reports/study
+	@test -f build/decks/hardening/sg13g2_stdcell/hardening.md || { echo "reports: no hardening report, run make decks"; exit 1; }
+	@mkdir -p reports/study reports/decks
 	cp build/study/*.md reports/study/
+	cp build/decks/hardening/sg13g2_stdcell/hardening.md reports/decks/hardening_sg13g2_stdcell.md
 
 # committed views
 views: lef

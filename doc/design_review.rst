@@ -224,7 +224,7 @@ These held in the reviewer's cases. The two-chain rule stopped every clock-node 
 Review of the lclayout and deck work orders
 -------------------------------------------
 
-The shared design review of the four work orders (the lclayout technology file, the template deck and the two parts of the sizing deck) lists findings 14 to 18. Findings 14 and 15 concern the Elmore estimate and the rise/fall prediction, the sizing deck's second part.
+The shared design review of the four work orders (the lclayout technology file, the template deck and the two parts of the sizing deck) lists findings 14 to 18. Findings 14 and 15 concern the Elmore estimate and the rise/fall prediction, the sizing deck's second part. Finding 19 came from a prototype of the storage-loop rule run before the hardening deck was handed out, and the netlist part of the hardening deck covers it.
 
 .. list-table::
    :header-rows: 1
@@ -266,3 +266,31 @@ The shared design review of the four work orders (the lclayout technology file, 
      - medium
      - The deck holds a LEF only to the template: SIZE in whole sites and one row high, and each signal pin rectangle to the landing rule.
      - The LEF cases of tests/test_template_deck.py (test_lef_case). A LEF two sites wide for a three-site cell, and a LEF pin on another track than the GDS pin, come out clean, while a SIZE or pin a grid step off comes out as a finding.
+   * - 19
+     - The storage-loop rule of the plan amendments got two of its own test rows wrong.
+     - A C-element output keeper whose keeper stage is gated by Y alone was a finding. A plain master written into a DICE slave through transmission gates merged with the slave's stages and was excused as a keeper. A supplier's flip-flop whose clock is named CK came out combinational, so a plain master went unseen.
+     - high
+     - The deck follows the architecture's rule. Clock and reset pins come from the cell's Liberty, else from ``controls`` or the rule file, and a feedback cycle with none of them is exit 2. Chains are traced from the pins, input ports bound stages, loops sharing a net are one loop, and the keeper rule asks for a stage pulled both ways by one ring's nodes alone.
+     - tests/test_hardening_deck.py: test_case on every netlist of tests/cases/hardening/expected.toml (dice_latch_celem gives one keeper and no finding, plain_master_dice_slave and gated_master_dice_slave one unhardened loop each), test_liberty_names_the_ck_clock, test_ck_clock_without_liberty_is_not_combinational and the plain_dff_ck-bare case (exit 2), and test_kit_cell on sg13g2_dfrbpq_1 (two loops) and sg13g2_dlhq_1 (one).
+
+Review of the hardening deck work orders
+----------------------------------------
+
+A second reviewer read the two hardening deck work orders and showed findings 20 to 24 of the shared design review. Finding 20 concerns the netlist part and is covered below. Findings 21 to 24 concern the layout part (pair kinds, net naming by NetlistComparer, n+ from Activ outside pSD, overlapping sets), which is open in signoff/pending as plan:deck:hardening, and their rows come with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 25 6 20 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Clock gates came out combinational.
+     - sg13g2_lgcp_1 and sg13g2_slgcp_1 have only a statetable, with CLK marked clock. No clocked_on, enable, clear or preset names it, so the latch loop was taken as driven from GATE and dropped, exit 0.
+     - high
+     - Control pins also come from ``clock`` and ``clock_gate_clock_pin`` marks and from a statetable's clock, the input whose one level holds the state with every other input free. A feedback cycle with no control pin is exit 2.
+     - tests/test_hardening_deck.py: test_kit_cell on sg13g2_lgcp_1 and sg13g2_slgcp_1 (one unhardened loop each), test_statetable_clock_alone (a Liberty written in tests/cases/hardening_cases.py whose CLK has no clock mark), test_statetable_without_a_holding_input_names_no_clock and test_garbled_statetable_row, and test_ck_clock_without_liberty_is_not_combinational (a flip-flop with no Liberty and no control list is exit 2).

@@ -59,6 +59,8 @@ The hardening deck's tests draw two synthetic chains in tests/cases/ one grid st
 Storage loops that are not DICE
 -------------------------------
 
+The architecture's storage-loop rule (Hardening deck) replaces the loop rule of this section, which a prototype showed to miss a clock-gated plain master, to flag a C-element keeper and to depend on the clock port's name (design review, finding 19). The hardening deck follows the architecture's rule. The section is kept for its list of test netlists, which tests/cases/hardening/ extends.
+
 A supplier's flip-flop can have a DICE slave and a plain master. The ring search alone would find the slave's ring, measure its pairs and pass the cell, while one strike on the master still flips it. The hardening deck therefore finds every storage loop in the netlist.
 
 The deck splits the netlist into channel-connected stages (the transistors joined through their channels between the supplies, so that a stage's output nets are its non-supply channel nets). It then takes each constant level of the cell's local clock and reset nets in turn, removes the devices that are off at that level, and builds a directed graph in which net A points to net B when A drives a gate in a stage that B belongs to. A strongly connected set of two or more nets is a storage loop at that level when none of its stages is driven from a data input at that level. Loops through a port count, so a plain slave whose storage node is the Q port is found.
@@ -92,6 +94,11 @@ In bench mode the deck prints ``hardening_CELL.unhardened_loops``. The deck's te
      - two unhardened loops
    * - the kit's sg13g2_dfrbpq_1, read from the kit at test time
      - two unhardened loops
+
+Bus holders
+-----------
+
+A bus holder keeps the last level of a bus in a loop of two inverters on an inout pin and has no clock or reset pin (the kit's sg13g2_sighold). Under the architecture's rule a feedback cycle without a control pin is exit 2, so the hardening deck could not run on sg13g2_stdcell at all. A Liberty that marks a pin ``driver_type : bus_hold`` declares that storage, so such a cell is analysed at one level and each of its loops is judged like any other loop (hardened, output keeper or finding). A cell with a bus_hold pin in which no loop is found is exit 2, as is one with an ff or latch group. Without a Liberty a bus holder stays exit 2, because nothing tells the deck that its cycle is meant to hold.
 
 Minimum pulse width
 -------------------

@@ -1,0 +1,96 @@
+* dice_dff_tg: DICE flip-flop with transmission-gate transfer, Q = D at the rising CLK edge
+.SUBCKT dice_dff_tg D CLK Q VDD VSS
+*.PININFO D:I CLK:I Q:O VDD:B VSS:B
+
+* clock chain 1
+MP0 CLK_B1 CLK VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
+MN0 CLK_B1 CLK VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MP1 CLK_BB1 CLK_B1 VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
+MN1 CLK_BB1 CLK_B1 VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+
+* clock chain 2
+MP2 CLK_B2 CLK VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
+MN2 CLK_B2 CLK VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MP3 CLK_BB2 CLK_B2 VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
+MN3 CLK_BB2 CLK_B2 VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+
+* buffer D
+MP4 D_B D VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
+MN4 D_B D VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP5 D_I D_B VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
+MN5 D_I D_B VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+
+* write M1
+MN6 W1 CLK_B1 D_B VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MP6 W1 CLK_BB1 D_B VDD sg13_lv_pmos m=1 w=1.000u l=130.00n ng=1
+MN7 M1 CLK_B2 W1 VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MP7 M1 CLK_BB2 W1 VDD sg13_lv_pmos m=1 w=1.000u l=130.00n ng=1
+
+* write M2
+MN8 W2 CLK_B1 D_I VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MP8 W2 CLK_BB1 D_I VDD sg13_lv_pmos m=1 w=1.000u l=130.00n ng=1
+MN9 M2 CLK_B2 W2 VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MP9 M2 CLK_BB2 W2 VDD sg13_lv_pmos m=1 w=1.000u l=130.00n ng=1
+
+* write M3
+MN10 W3 CLK_B1 D_B VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MP10 W3 CLK_BB1 D_B VDD sg13_lv_pmos m=1 w=1.000u l=130.00n ng=1
+MN11 M3 CLK_B2 W3 VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MP11 M3 CLK_BB2 W3 VDD sg13_lv_pmos m=1 w=1.000u l=130.00n ng=1
+
+* write M4
+MN12 W4 CLK_B1 D_I VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MP12 W4 CLK_BB1 D_I VDD sg13_lv_pmos m=1 w=1.000u l=130.00n ng=1
+MN13 M4 CLK_B2 W4 VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MP13 M4 CLK_BB2 W4 VDD sg13_lv_pmos m=1 w=1.000u l=130.00n ng=1
+
+* The master ring is at least twice as wide as the slave ring,
+* so that the transfer gates cannot overwrite it.
+MP14 M1 M4 VDD VDD sg13_lv_pmos m=1 w=450.00n l=130.00n ng=1
+MN14 M1 M2 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MP15 M2 M1 VDD VDD sg13_lv_pmos m=1 w=450.00n l=130.00n ng=1
+MN15 M2 M3 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MP16 M3 M2 VDD VDD sg13_lv_pmos m=1 w=450.00n l=130.00n ng=1
+MN16 M3 M4 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MP17 M4 M3 VDD VDD sg13_lv_pmos m=1 w=450.00n l=130.00n ng=1
+MN17 M4 M1 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+
+* transfer M1 to S1
+MN18 T1 CLK_BB1 M1 VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
+MP18 T1 CLK_B1 M1 VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+MN19 S1 CLK_BB2 T1 VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
+MP19 S1 CLK_B2 T1 VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+
+* transfer M2 to S2
+MN20 T2 CLK_BB1 M2 VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
+MP20 T2 CLK_B1 M2 VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+MN21 S2 CLK_BB2 T2 VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
+MP21 S2 CLK_B2 T2 VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+
+* transfer M3 to S3
+MN22 T3 CLK_BB1 M3 VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
+MP22 T3 CLK_B1 M3 VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+MN23 S3 CLK_BB2 T3 VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
+MP23 S3 CLK_B2 T3 VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+
+* transfer M4 to S4
+MN24 T4 CLK_BB1 M4 VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
+MP24 T4 CLK_B1 M4 VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+MN25 S4 CLK_BB2 T4 VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
+MP25 S4 CLK_B2 T4 VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+
+* slave ring
+MP26 S1 S4 VDD VDD sg13_lv_pmos m=1 w=200.00n l=130.00n ng=1
+MN26 S1 S2 VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
+MP27 S2 S1 VDD VDD sg13_lv_pmos m=1 w=200.00n l=130.00n ng=1
+MN27 S2 S3 VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
+MP28 S3 S2 VDD VDD sg13_lv_pmos m=1 w=200.00n l=130.00n ng=1
+MN28 S3 S4 VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
+MP29 S4 S3 VDD VDD sg13_lv_pmos m=1 w=200.00n l=130.00n ng=1
+MN29 S4 S1 VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
+
+* drive Q
+MP30 Q S1 VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
+MN30 Q S1 VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+
+.ENDS

@@ -1,0 +1,119 @@
+# Hardening deck cases drawn at test time
+
+from pathlib import Path
+
+FOLDER = Path(__file__).resolve().parent / "hardening"
+NMOS = "sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1"
+PMOS = "sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1"
+
+
+def subckt(name, ports, lines, pininfo=None):
+    text = [f"* {name}", f".SUBCKT {name} {' '.join(ports)}"]
+    if pininfo:
+        text.append("*.PININFO " + " ".join(pininfo))
+    return "\n".join(text + lines + [".ENDS", ""])
+
+
+def nand(inputs):
+    """NAND of n inputs, whose pull-down is n devices in series."""
+    names = [f"A{index}" for index in range(inputs)]
+    lines = [f"MP{index} Y {name} VDD VDD {PMOS}" for index, name in enumerate(names)]
+    nets = ["Y"] + [f"N{index}" for index in range(1, inputs)] + ["VSS"]
+    lines += [f"MN{index} {nets[index]} {name} {nets[index + 1]} VSS {NMOS}" for index, name in enumerate(names)]
+    return subckt(f"nand{inputs}", names + ["Y", "VDD", "VSS"], lines)
+
+
+def inverters(count):
+    """Inverters side by side, so that every input port can be named a control pin."""
+    names = [f"C{index}" for index in range(count)]
+    lines = []
+    for index, name in enumerate(names):
+        lines += [f"MP{index} Y{index} {name} VDD VDD {PMOS}", f"MN{index} Y{index} {name} VSS VSS {NMOS}"]
+    ports = names + [f"Y{index}" for index in range(count)] + ["VDD", "VSS"]
+    return subckt(f"inverters{count}", ports, lines)
+
+
+def edited(case, name, extra, drop=()):
+    """A netlist of the folder renamed, with device lines dropped and added."""
+    text = (FOLDER / f"{case}.cdl").read_text()
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in drop:
+            continue
+        if line.upper().startswith(".SUBCKT"):
+            line = line.replace(f" {case} ", f" {name} ", 1)
+        if line.upper().startswith(".ENDS"):
+            lines += extra
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def plain_latch_in_ring():
+    """dice_latch with X1 and X2 each driven both ways by the other, a plain latch inside the ring."""
+    return edited("dice_latch", "plain_in_ring", [
+        f"MNX1 X2 X1 VSS VSS {NMOS}",
+        f"MPX2 X1 X2 VDD VDD {PMOS}",
+    ])
+
+
+def high_voltage_device():
+    """An inverter with one of the kit's thick-oxide devices, which no class of the rule file lists."""
+    return subckt("hv_inverter", ["A", "Y", "VDD", "VSS"], [
+        f"MP0 Y A VDD VDD {PMOS}",
+        "MN0 Y A VSS VSS sg13_hv_nmos m=1 w=600.00n l=450.00n ng=1",
+    ])
+
+
+def cross_coupled_nand():
+    """An SR latch of two NAND2 on data inputs only: feedback with no clock or reset pin."""
+    return subckt("sr_latch", ["S_B", "R_B", "Q", "QB", "VDD", "VSS"], [
+        f"MP0 Q S_B VDD VDD {PMOS}",
+        f"MP1 Q QB VDD VDD {PMOS}",
+        f"MN0 Q S_B N0 VSS {NMOS}",
+        f"MN1 N0 QB VSS VSS {NMOS}",
+        f"MP2 QB R_B VDD VDD {PMOS}",
+        f"MP3 QB Q VDD VDD {PMOS}",
+        f"MN2 QB R_B N1 VSS {NMOS}",
+        f"MN3 N1 Q VSS VSS {NMOS}",
+    ], pininfo=["S_B:I", "R_B:I", "Q:O", "QB:O", "VDD:B", "VSS:B"])
+
+
+LIBERTY_HEAD = """library (cases) {
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  capacitive_load_unit (1, pf);
+"""
+
+
+def liberty(cells):
+    return LIBERTY_HEAD + "".join(cells) + "}\n"
+
+
+def liberty_cell(name, pins, groups=""):
+    """One cell; pins maps a pin to its direction, or to (direction, extra attributes)."""
+    text = [f"  cell ({name}) {{", "    area : 10;"]
+    for pin, spec in pins.items():
+        direction, extra = spec if isinstance(spec, tuple) else (spec, "")
+        text.append(f"    pin ({pin}) {{ direction : {direction}; {extra}}}")
+    if groups:
+        text.append(groups)
+    text.append("  }")
+    return "\n".join(text) + "\n"
+
+
+def statetable_gate(rows):
+    """A clock gate named like the kit's, whose clock appears in its statetable alone."""
+    table = ",\\\n".join(rows)
+    groups = f'    statetable ("CLK GATE", "int_GATE") {{\n      table : "{table}";\n    }}'
+    return liberty([liberty_cell("sg13g2_lgcp_1", {
+        "CLK": "input", "GATE": "input", "GCLK": "output", "int_GATE": "internal",
+    }, groups)])
+
+
+def dff_liberty(name, clock, extra_pins=None):
+    pins = {clock: "input", "D": "input", "Q": "output"}
+    pins.update(extra_pins or {})
+    groups = f'    ff (IQ, IQN) {{ clocked_on : "{clock}"; next_state : "D"; }}'
+    return liberty([liberty_cell(name, pins, groups)])

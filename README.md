@@ -25,9 +25,9 @@ Single steps have targets of their own. `make gds CELL=nand3_sym_1` draws one ce
 | `make ratio` | build/ratio/CORNER.json, K, V_T and the diffusion and gate capacitance per um of sg13_lv_nmos and sg13_lv_pmos |
 | `make widths` | prints the width derivation of every cell from the typical corner's ratio |
 | `make views` | cells/CELL/CELL.lef, the committed copy |
-| `make decks` | build/decks/, and in reports/decks/ the template and sizing decks' reports on the kit's library and the sizing deck's worked example |
+| `make decks` | build/decks/, with the hardening deck's report on the kit's library, and in reports/decks/ the template and sizing decks' reports on the kit's library and the sizing deck's worked example |
 | `make study` | build/study/thresholds.md and build/study/risefall.md, from `signoff sim` on the risefall and vth benches and the sizing deck's output |
-| `make reports` | reports/study/, the committed copies of the study tables. Run it after a change that moves a table, before you commit |
+| `make reports` | reports/study/ and reports/decks/hardening_sg13g2_stdcell.md, the committed copies of the study tables and the hardening deck's kit report. Run it after a change that moves one, before you commit |
 | `make deck-bench` | prints the time of the template deck and of the kit's DRC over the same GDS of all 84 kit cells |
 | `make lclayout-env` | .venv-lclayout, the environment for LibreCell's lclayout |
 | `make lclayout-rules` | reports/lclayout_rules.md and build/lclayout_rules/, the rule confirmation of the lclayout technology file |
@@ -210,6 +210,43 @@ If you pass the kit's cells a policy of your own (`-rd policy=FILE` with `[cell.
 
 `make decks` also runs the two-input NOR design example of Static CMOS Logic Circuits, Section 4.4 (0.6 um, 5 V, rise and fall at most 0.5 ns into 1 pF) through the deck and the calculator in decks/stacks.py, and writes reports/decks/sizing_worked_example.md beside the notes' own figures. The netlist, ratio and rule files of the example are in decks/examples/. It is a comparison and never a pass mark. Two differences stand out. The notes' widths (W_P = 28.56 um, W_N = 6.9 um) follow the rise-time formula of the general text, with (1 - alpha)^2 in the first term, and not the unsquared form printed in the example, which gives W_P = 28.24 um. The notes' K_peff = 7.4e-4 A/V^2 agrees with neither form (7.145e-4 and 7.059e-4) nor with their own W_P, which implies 7.14e-4. The calculator uses the general form and prints the example's beside it.
 
+## Hardening deck
+
+decks/hardening.py finds the storage of every cell in a netlist and checks that each storage loop is DICE storage. A supplier's flip-flop that keeps a plain latch anywhere (a plain master, a plain slave on the Q port, a clock gate's latch) is a finding. This release holds the deck's netlist part. Its layout part, which measures the spacing of sensitive pairs and of the two clock chains in the GDS, is open in signoff/pending. The deck runs on any library, in KLayout or in Python:
+
+```
+klayout -zz -r decks/hardening.py -rd netlist=LIB.cdl [-rd liberty=LIB.lib] [-rd controls=CLK,RESET_B] [-rd cells=A,B] [-rd rules=FILE] [-rd out=DIR] [-rd bench=1]
+python3 -m decks.hardening --netlist LIB.cdl [--liberty LIB.lib] [--controls CLK,RESET_B] [--cells A,B] [--rules FILE] [--out DIR] [--bench 1]
+```
+
+The netlist is read as the sizing deck reads it, and the supplies are the bulk nets of the NMOS and PMOS. Pin roles come from the Liberty when you give one, read with liberty-parser. In KLayout the package must be installed for KLayout's own Python and named by KLAYOUT_PYTHONPATH (the KLayout 0.30.8 of this machine runs Python 3.13, so `python3.13 -m pip install --target DIR liberty-parser==0.0.29` and `KLAYOUT_PYTHONPATH=DIR` serve). Without it the deck stops with exit 2 and says so. Clock and reset pins are those that a cell's ff or latch group names in clocked_on, enable, clear or preset, those marked `clock : true` or `clock_gate_clock_pin : true`, and the clock of a statetable (an input whose one level holds the state with every other input free, as in the kit's clock gates). Pin directions come from the Liberty, else from the CDL's *.PININFO, else a port that only gates devices is taken as an input. Without a Liberty the clock and reset pins are those of `controls`, else those of decks/rules/hardening.toml that the cell has (CLK, CLK_N, GATE, GATE_N, RESET_B, SET_B). A Liberty and a control list together are refused.
+
+### Storage loops
+
+The deck traces the local clock and reset nets from those pins, through every stage whose devices are gated only by them, the supplies and nets already traced. It then takes each level of the pins in turn, sets the chain's nets to the levels that follow, removes the devices that are off and splits the rest into channel-connected stages, with input ports bounding stages as the supplies do. Net A points to net B when A gates a device of a stage that holds B. A strongly connected set of two or more nets is a storage loop at that level, unless one of its stages is driven from a data input (a data input gates one of its devices or lies on its channel). Loops that share a net at any level are one loop. Each loop is then one of:
+
+| Verdict | Rule | Finding |
+|---|---|---|
+| hardened | its nets are exactly the nodes of whole DICE rings, where a ring node that shares a stage with a node of the loop counts as held | no |
+| output keeper | it holds no ring node, and a stage pulls one of its nets both up and down through devices gated only by one ring's nodes (the keeper of a C-element output) | no |
+| finding | every other loop | yes, counted in `unhardened_loops` |
+
+A DICE ring is four nets in which each net's PMOS is gated by its predecessor and its NMOS by its successor, through series devices whose inner nodes gate nothing. No node of a ring may be driven both ways by one other node of it, because that is a plain latch inside the ring. The deck lists each ring in its order, from any node. A cell with no loop is reported as combinational.
+
+### Control paths
+
+For every ring node the deck walks each series path through its write, transfer and reset switches to a supply, a driven net or another storage node. A switch is a device or a transmission gate whose gates are clock or reset nets. Each path must hold two switches whose chains share no net but the port. A chain is a switch's gate nets and every chain net behind them, and a gate on the port itself is the port's own chain. A path with one switch, or whose switches' chains share a net, is a finding. A transfer gated by a master node inverts, a transmission gate does not, and the report gives which slave node each master node writes. The ring that data writes is the master.
+
+### Report and exit codes
+
+The deck writes hardening.lyrdb (KLayout's marker browser, one category for loops and one for control paths), hardening.json (every cell's control pins, chains, rings, transfers, loops with the levels at which they hold, and control paths with their switches) and hardening.md into `out` (default build/decks/hardening/). It exits 0 when clean, 1 with findings and 2 when it cannot run. These are exit 2: a missing, empty or garbled netlist, Liberty or rule file, a named cell absent from the netlist or the Liberty, a control pin that the cell lacks, a device class in no list of the rule file, a cell with a feedback cycle but no clock or reset pin, a cell whose Liberty has an ff, latch or statetable group but no storage loop, a series path longer than the rule file's 8 devices and more than 6 control pins. A GDS is refused until the layout part exists. As a signoff bench (`bench=1`) it takes one cell, prints `unhardened_loops`, `keepers`, `rings` and `control_path_findings` and exits 0.
+
+The kit's sg13g2_sighold has no clock and a loop on its inout pin, which its Liberty marks `driver_type : bus_hold`. With that Liberty the deck takes it as a bus holder, analyses it at one level and reports its loop, and a bus_hold pin on a cell without a loop is exit 2 (doc/plan_amendments.rst, Bus holders). Without the Liberty it is exit 2 like any other feedback without a control pin.
+
+### The kit's library
+
+`make decks` runs the deck on the kit's CDL with its typical Liberty and writes build/decks/hardening/sg13g2_stdcell/. `make reports` copies its table to reports/decks/hardening_sg13g2_stdcell.md, and a [[rebuilt]] entry holds the copy to a fresh build. Of the 84 kit cells, 17 hold storage and every one is flagged, 62 are combinational and 5 hold no analysed device (sg13g2_antennanp and the four fill cells). The 26 findings are two loops in each of the 9 flip-flops (master and slave), one in each of the 5 latches, one in each of the two clock gates (sg13g2_lgcp_1 and sg13g2_slgcp_1) and the bus holder's loop. No kit cell holds a DICE ring. The figures are from the `make decks` run of this commit.
+
 ## Rise/fall and threshold study
 
 Two benches run the gates' extracted netlists at both specification corners inside `signoff run`. Both take the cell's ports from its .SUBCKT line and the stage, its inputs, their enabling level, the supplies and the load from the sizing deck's JSON on the same netlist, so they run on any NAND or NOR cell.
@@ -257,7 +294,7 @@ The whole run's CPU is the sum of its timed stages, so it leaves out the apt-get
 
 ## Packages
 
-requirements.txt holds the Python packages that the project imports (klayout, numpy, pytest). lctech/requirements.txt holds lclayout 0.0.18, klayout 0.29.12 and the packages lclayout pulls in, pinned. lctime is not served by the package registry, so the characteriser will be the project's own, as the plan says.
+requirements.txt holds the Python packages that the project imports (klayout, liberty-parser, numpy, pytest). lctech/requirements.txt holds lclayout 0.0.18, klayout 0.29.12 and the packages lclayout pulls in, pinned. lctime is not served by the package registry, so the characteriser will be the project's own, as the plan says.
 
 ## Layout of the repository
 
@@ -268,7 +305,7 @@ requirements.txt holds the Python packages that the project imports (klayout, nu
 | lctech/ | the lclayout technology file, its rule confirmation, the finishing step and the trial |
 | reports/ | generated reports that are committed: the rule confirmation, the lclayout trial, the decks' findings on the kit's library and the study tables in reports/study/ |
 | benches/ | ngspice benches: the conductance-ratio and capacitance bench, the risefall and vth benches of the gates with their shared gate.py, the study tables in benches/study/, benches/review/ with the schematic probes of the second review, and deck_speed.py behind `make deck-bench` |
-| decks/ | the checking decks (template.py and sizing.py so far), their shared module common.py, the stack calculator stacks.py, the LEF reader, the rule files in decks/rules/ and the worked example's inputs in decks/examples/ |
+| decks/ | the checking decks (template.py, sizing.py and the netlist part of hardening.py), their shared module common.py, the netlist reader spice.py, the Liberty role reader liberty.py, the stack calculator stacks.py, the LEF reader, the rule files in decks/rules/ and the worked example's inputs in decks/examples/ |
 | signoff/ | clerva.toml, the locked clerva.limits.toml and the list of open items |
 | doc/ | the design review table (design_review.rst) and the changes to the plan that followed it (plan_amendments.rst) |
 | tests/ | pytest suites, tests/lclayout/ for the tests that run in .venv-lclayout, tests/cases/ for inputs written here, tests/fixtures/ for inputs taken from elsewhere and tests/faults/ for the planted faults |
