@@ -361,6 +361,20 @@ def run(deck, body):
     return code
 
 
+def conclude(deck, values, report, cells, default_out, bench_figures=None):
+    """Write the reports and give the exit code; a bench prints its figures and exits 0."""
+    out = values.get("out") or default_out
+    report.write(out, command_line(deck, values))
+    for cell in cells:
+        print(f"{deck}: {cell}: {report.count(cell)} findings", flush=True)
+    if bench_figures is not None:
+        for key, value in bench_figures().items():
+            print(f"{key} = {value:.6g}", flush=True)
+        return CLEAN
+    print(f"{deck}: {len(cells)} cells, {report.total()} findings, report in {out}", flush=True)
+    return report.exit_code()
+
+
 def finish(code):
     sys.stdout.flush()
     sys.exit(code)

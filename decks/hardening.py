@@ -163,6 +163,10 @@ class Cell:
         for device in self.devices:
             for net in (device.drain, device.source):
                 self.channel.setdefault(net, []).append(device)
+        on_channel = sorted(pin for pin in self.controls if pin in self.channel)
+        if on_channel:
+            raise DeckError(f"cell {name}: control pin {', '.join(on_channel)} lies on a transistor channel, "
+                            "so its level cannot be set")
 
     def sort(self, elements):
         unknown = {}
@@ -376,25 +380,29 @@ class Cell:
 
     # DICE rings
 
+    def reaches_supply(self, net, supplies, allowed):
+        """A supply reaches net through allowed devices and series nodes, which gate nothing and are not ports."""
+        seen = {net}
+        work = [net]
+        while work:
+            current = work.pop()
+            for device in self.channel.get(current, ()):
+                if not allowed(device):
+                    continue
+                other = device.other(current)
+                if other in supplies:
+                    return True
+                if other not in seen and other not in self.supplies and other not in self.gates \
+                        and other not in self.ports:
+                    seen.add(other)
+                    work.append(other)
+        return False
+
     def driven_net(self, net):
         """A stage output: reached from both supplies through devices that no chain net gates."""
-        def reached(supplies):
-            seen = {net}
-            work = [net]
-            while work:
-                current = work.pop()
-                for device in self.channel.get(current, ()):
-                    if device.gate in self.chain or device.gate in self.controls:
-                        continue
-                    other = device.other(current)
-                    if other in supplies:
-                        return True
-                    if other not in seen and other not in self.supplies and other not in self.gates \
-                            and other not in self.ports:
-                        seen.add(other)
-                        work.append(other)
-            return False
-        return reached(self.power) and reached(self.ground)
+        def free(device):
+            return device.gate not in self.chain and device.gate not in self.controls
+        return self.reaches_supply(net, self.power, free) and self.reaches_supply(net, self.ground, free)
 
     def pulls(self, net, kind):
         """Gates of the devices of one type on every path from that type's supply to net.
@@ -484,21 +492,7 @@ class Cell:
 
     def pulled_by(self, net, kind, gates):
         supplies = self.power if kind == "pmos" else self.ground
-        seen = {net}
-        work = [net]
-        while work:
-            current = work.pop()
-            for device in self.channel.get(current, ()):
-                if device.gate not in gates:
-                    continue
-                other = device.other(current)
-                if other in supplies:
-                    return True
-                if other not in seen and other not in self.supplies and other not in self.gates \
-                        and other not in self.ports:
-                    seen.add(other)
-                    work.append(other)
-        return False
+        return self.reaches_supply(net, supplies, lambda device: device.gate in gates)
 
     # Control paths
 
@@ -715,7 +709,11 @@ class Deck:
                 if pin.upper() not in upper:
                     raise DeckError(f"cell {name}: the Liberty's control pin {pin} is not a port of the netlist")
                 controls[upper[pin.upper()]] = role
-            bus_hold = [upper[pin.upper()] for pin in roles.bus_hold if pin.upper() in upper]
+            lacking = [pin for pin in roles.bus_hold if pin.upper() not in upper]
+            if lacking:
+                raise DeckError(f"cell {name}: the Liberty's bus_hold pin {', '.join(lacking)} is not a port "
+                                "of the netlist")
+            bus_hold = [upper[pin.upper()] for pin in roles.bus_hold]
             return controls, directions, bus_hold, "Liberty", roles.sequential
         pininfo = self.directions.get(name.upper(), {})
         for pin, code in pininfo.items():
@@ -773,17 +771,22 @@ class Deck:
                               "so neither is taken as DICE storage")
 
         # cells that cannot be read
-        if cell.feedback and not cell.controls and not cell.bus_hold:
+        signals = set(cell.ports) - cell.supplies
+        holder = (bool(cell.bus_hold) and not cell.controls and not sequential and signals == set(cell.bus_hold)
+                  and all(cell.directions[pin] == "inout" for pin in cell.bus_hold))
+        if cell.feedback and not cell.controls and not holder:
             raise DeckError(f"cell {name} has a feedback cycle among its stages but no clock or reset pin "
                             f"(from the {source})")
         if sequential and not loops:
             raise DeckError(f"cell {name}: the Liberty has a {sequential[0]} group, but no storage loop is found")
-        if cell.bus_hold and not loops:
-            raise DeckError(f"cell {name}: the Liberty marks {', '.join(cell.bus_hold)} bus_hold, "
-                            "but no storage loop is found")
-        if cell.bus_hold and not cell.controls:
-            report.note(name, f"bus holder on {', '.join(cell.bus_hold)} (Liberty driver_type bus_hold), "
-                              "analysed at one level")
+        loop_nets = set().union(*(loop["nets"] for loop in loops)) if loops else set()
+        idle = sorted(pin for pin in cell.bus_hold if pin not in loop_nets)
+        if idle:
+            raise DeckError(f"cell {name}: the Liberty marks {', '.join(idle)} bus_hold, "
+                            "but no storage loop holds it")
+        if holder:
+            report.note(name, f"bus holder on {', '.join(cell.bus_hold)} (Liberty driver_type bus_hold, "
+                              "every signal pin an inout that it marks so), analysed at one level")
 
         # loops
         unhardened = keepers = 0
@@ -828,6 +831,12 @@ class Deck:
                     findings += 1
                     report.finding(name, "control_paths", f"{path['kind']} path of {path['node']} from "
                                                           f"{path['end']}: {path['finding']}")
+            for node in sorted(set(cell.ring_of) & set(cell.ports)):
+                findings += 1
+                report.finding(name, "control_paths", f"ring node {node} is a port, written from outside "
+                                                      "the cell through no switch")
+            if not cell.controls:
+                report.not_checked(name, "control_paths", "no clock or reset pin, so no switch is known")
             entry["transfers"] = sorted({(path["other_ring_node"], path["node"], path["inverting"])
                                          for path in paths if path["other_ring_node"] is not None})
             entry["transfers"] = [{"master": master, "slave": slave, "inverting": inverting}
@@ -852,18 +861,8 @@ def main(scope=None, argv=None):
         if bench and len(deck.cells) != 1:
             raise DeckError(f"bench mode takes one cell, not {len(deck.cells)}")
         report = deck.run()
-        out = values.get("out") or OUT
-        command = common.command_line(DECK, values)
-        report.write(out, command)
-        for cell in deck.cells:
-            print(f"{DECK}: {cell}: {report.count(cell)} findings", flush=True)
-        if bench:
-            figures = report.cell(deck.cells[0])["figures"]
-            for key, value in figures.items():
-                print(f"{key} = {value:.6g}", flush=True)
-            return common.CLEAN
-        print(f"{DECK}: {len(deck.cells)} cells, {report.total()} findings, report in {out}", flush=True)
-        return report.exit_code()
+        figures = (lambda: report.cell(deck.cells[0])["figures"]) if bench else None
+        return common.conclude(DECK, values, report, deck.cells, OUT, figures)
 
     return common.run(DECK, body)
 

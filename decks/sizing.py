@@ -859,18 +859,8 @@ def main(scope=None, argv=None):
         if bench and deck.cells[0] not in deck.policies:
             raise DeckError(f"bench mode needs a declared policy for {deck.cells[0]}")
         report = deck.run()
-        out = values.get("out") or OUT
-        command = common.command_line(DECK, values)
-        report.write(out, command)
-        for cell in deck.cells:
-            print(f"{DECK}: {cell}: {report.count(cell)} findings", flush=True)
-        if bench:
-            figures = report.cell(deck.cells[0])["figures"]
-            for key, value in figures.items():
-                print(f"{key} = {value:.6g}", flush=True)
-            return common.CLEAN
-        print(f"{DECK}: {len(deck.cells)} cells, {report.total()} findings, report in {out}", flush=True)
-        return report.exit_code()
+        figures = (lambda: report.cell(deck.cells[0])["figures"]) if bench else None
+        return common.conclude(DECK, values, report, deck.cells, OUT, figures)
 
     return common.run(DECK, body)
 

@@ -762,17 +762,8 @@ def main(scope=None, argv=None):
         bench = common.flag(values.get("bench"))
         deck = Deck(values)
         report = deck.run()
-        out = values.get("out") or OUT
-        command = common.command_line(DECK, values)
-        report.write(out, command)
-        for cell in deck.cells:
-            count = report.count(cell)
-            print(f"{DECK}: {cell}: {count} findings", flush=True)
-        if bench:
-            print(f"findings = {report.total()}", flush=True)
-            return common.CLEAN
-        print(f"{DECK}: {len(deck.cells)} cells, {report.total()} findings, report in {out}", flush=True)
-        return report.exit_code()
+        figures = (lambda: {"findings": report.total()}) if bench else None
+        return common.conclude(DECK, values, report, deck.cells, OUT, figures)
 
     return common.run(DECK, body)
 

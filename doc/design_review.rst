@@ -294,3 +294,80 @@ A second reviewer read the two hardening deck work orders and showed findings 20
      - high
      - Control pins also come from ``clock`` and ``clock_gate_clock_pin`` marks and from a statetable's clock, the input whose one level holds the state with every other input free. A feedback cycle with no control pin is exit 2.
      - tests/test_hardening_deck.py: test_kit_cell on sg13g2_lgcp_1 and sg13g2_slgcp_1 (one unhardened loop each), test_statetable_clock_alone (a Liberty written in tests/cases/hardening_cases.py whose CLK has no clock mark), test_statetable_without_a_holding_input_names_no_clock and test_garbled_statetable_row, and test_ck_clock_without_liberty_is_not_combinational (a flip-flop with no Liberty and no control list is exit 2).
+
+Review of the bus-holder change
+-------------------------------
+
+The hardening deck could not run on sg13g2_stdcell under the architecture's rule, because sg13g2_sighold has a feedback cycle and no clock or reset pin. The bus-holder rule of doc/plan_amendments.rst answers that, and it went to a design review of its own. The reviewer had only the work order, the plan's hardening section and the first wording of the change, which excused any cell whose Liberty marked a pin bus_hold. It ran the deck on case netlists and Liberty files of its own, and one ngspice transient at typical. Its ten findings and what became of each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 25 6 20 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A Liberty attribute turned off the exit-2 rule for any cell.
+     - A plain master before a DICE slave, with a Liberty that names no clock and marks Q bus_hold, was analysed at one level. Every loop written from D was dropped as driven, and the cell passed with exit 0.
+     - high
+     - A bus holder is a cell with no control pin and no ff, latch or statetable group, every signal pin of which is an inout that the Liberty marks bus_hold. Every other feedback without a control pin stays exit 2.
+     - test_bus_hold_mark_does_not_excuse_a_flip_flop (exit 2), test_bus_holder_is_judged.
+   * - B2
+     - Storage was hidden and the count understated.
+     - A C2MOS plain flip-flop with the same Liberty gave one loop instead of two.
+     - medium
+     - The fix of B1, which refuses that cell.
+     - test_bus_hold_mark_does_not_excuse_a_flip_flop.
+   * - B3
+     - Control paths were reported clean with no switch known.
+     - With no control pin there is no chain, so the paths of a ring were dropped and the check showed clean.
+     - medium
+     - A cell with no control pin has its control paths reported as not checked, with the reason.
+     - test_holder_control_paths_not_checked.
+   * - B4
+     - A DICE bus holder passed as hardened.
+     - A four-node ring whose first node is the inout pin has no write switch at all. In the reviewer's transient it fought a bus driven through 2 kOhm to 0.955 V and fell back to 0 V on release.
+     - medium
+     - A ring node that is a port is a control-path finding.
+     - test_dice_holder_ring_node_on_a_port.
+   * - B5
+     - A bus holder whose pin is named like a clock came out combinational.
+     - sg13g2_sighold's topology with its pin named GATE, without a Liberty, took GATE from the rule file as a control pin and gave exit 0. The kit's sg13g2_sighold with ``controls=SH`` did the same.
+     - medium
+     - A control pin that lies on a transistor channel is exit 2.
+     - test_holder_named_like_a_clock.
+   * - B6
+     - The first wording could be read as analysing a flip-flop with a bus_hold pin at one level, and as making every flip-flop exit 2.
+     - Reasoned, not run.
+     - low
+     - The amendment was reworded with the conditions of B1.
+     - doc/plan_amendments.rst, Bus holders.
+   * - B7
+     - A bus_hold pin need not lie on any loop.
+     - A flip-flop with Q marked bus_hold, where Q holds nothing, passed without a word.
+     - low
+     - A bus_hold pin on no storage loop is exit 2, in any cell.
+     - test_bus_hold_pin_on_no_loop, test_liberty_bus_holder_without_a_loop.
+   * - B8
+     - A three-state buffer with a bus hold on its output is refused.
+     - Its enable is no control pin, so the hold loop is dropped as driven and the cell is exit 2.
+     - low
+     - Kept as it is, because it fails safe. A library with such a cell gets exit 2 with the cell's name and must give the enable with ``controls``.
+     - test_three_state_bus_holder_needs_its_enable (exit 2 with the Liberty, one finding at EN=0 with ``controls=EN``).
+   * - B9
+     - A bus_hold pin missing from the netlist was dropped silently.
+     - A Liberty pin SH on a netlist whose pin is named otherwise.
+     - low
+     - It is exit 2, as a missing control pin is.
+     - test_bus_hold_pin_missing_from_the_netlist.
+   * - B10
+     - The change departs from the work order, which lets the architecture's rule stand.
+     - With the architecture's rule the kit run stops at sg13g2_sighold, which the work order's kit report cannot allow.
+     - medium
+     - The departure is the narrow rule of B1, written down in doc/plan_amendments.rst, Bus holders, and in the README.
+     - The kit run of ``make decks`` and test_kit_library.
+

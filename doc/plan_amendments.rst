@@ -98,7 +98,14 @@ In bench mode the deck prints ``hardening_CELL.unhardened_loops``. The deck's te
 Bus holders
 -----------
 
-A bus holder keeps the last level of a bus in a loop of two inverters on an inout pin and has no clock or reset pin (the kit's sg13g2_sighold). Under the architecture's rule a feedback cycle without a control pin is exit 2, so the hardening deck could not run on sg13g2_stdcell at all. A Liberty that marks a pin ``driver_type : bus_hold`` declares that storage, so such a cell is analysed at one level and each of its loops is judged like any other loop (hardened, output keeper or finding). A cell with a bus_hold pin in which no loop is found is exit 2, as is one with an ff or latch group. Without a Liberty a bus holder stays exit 2, because nothing tells the deck that its cycle is meant to hold.
+A bus holder keeps the last level of a bus in a loop of two inverters on an inout pin and has no clock or reset pin (the kit's sg13g2_sighold). Under the architecture's rule a feedback cycle without a control pin is exit 2, so the hardening deck could not run on sg13g2_stdcell at all. The deck therefore takes a cell as a bus holder when all of these hold:
+
+* the cell has no clock or reset pin and its Liberty has no ff, latch or statetable group,
+* every signal pin of the cell is an inout that the Liberty marks ``driver_type : bus_hold``.
+
+A bus holder is analysed at one level and each of its loops is judged like any other loop (hardened, output keeper or finding). Every other cell with a feedback cycle and no control pin stays exit 2, so a Liberty that marks one pin bus_hold cannot turn off the rule for a latch or flip-flop with data inputs. A pin that the Liberty marks bus_hold must be a port of the netlist and a net of a storage loop, in any cell, or the deck cannot run. Without a Liberty a bus holder is exit 2.
+
+Two rules came with it from the design review of this change (doc/design_review.rst, Review of the bus-holder change). A control pin that lies on a transistor channel is exit 2, because its level cannot be set at the pin, so a bus holder whose pin is named like a clock does not come out combinational. A DICE ring node that is a port is a control-path finding, because it is written from outside the cell through no switch, and a cell without a control pin has its control paths reported as not checked.
 
 Minimum pulse width
 -------------------

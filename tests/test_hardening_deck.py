@@ -218,7 +218,85 @@ def test_liberty_bus_holder_without_a_loop(tmp_path):
     liberty = write(tmp_path, "inv.lib", hardening_cases.liberty([hardening_cases.liberty_cell(
         "inverters1", {"C0": "input", "Y0": ("inout", "driver_type : bus_hold; ")})]))
     result, _ = deck("--netlist", netlist, "--liberty", liberty, out=tmp_path / "out")
-    cannot_run(result, "bus_hold, but no storage loop is found")
+    cannot_run(result, "marks Y0 bus_hold, but no storage loop holds it")
+
+
+# Bus holders
+
+def test_bus_holder_is_judged(tmp_path):
+    netlist = write(tmp_path, "holder.cdl", hardening_cases.holder("holder", "SH"))
+    liberty = write(tmp_path, "holder.lib", hardening_cases.holder_liberty("holder", ["SH"]))
+    result, report = deck("--netlist", netlist, "--liberty", liberty, out=tmp_path / "out")
+    entry = report["cells"]["holder"]
+    assert entry["figures"]["unhardened_loops"] == 1
+    assert [loop["levels"] for loop in entry["loops"]] == [["any"]]
+    assert result.returncode == 1
+
+
+def test_bus_hold_mark_does_not_excuse_a_flip_flop(tmp_path):
+    """A plain master before a DICE slave, with a Liberty that names no clock and marks Q bus_hold."""
+    liberty = write(tmp_path, "hold.lib", hardening_cases.hold_only_liberty("plain_master_dice_slave"))
+    result, _ = deck("--netlist", CASES / "plain_master_dice_slave.cdl", "--liberty", liberty, out=tmp_path / "out")
+    cannot_run(result, "feedback cycle among its stages but no clock or reset pin")
+
+
+def test_holder_named_like_a_clock(tmp_path):
+    """Without Liberty the rule file takes GATE as a control pin, which lies on a channel here."""
+    netlist = write(tmp_path, "hold_gate.cdl", hardening_cases.holder("hold_gate", "GATE"))
+    result, _ = deck("--netlist", netlist, out=tmp_path / "out")
+    cannot_run(result, "control pin GATE lies on a transistor channel")
+    result, _ = deck("--netlist", KIT_CDL, "--cells", "sg13g2_sighold", "--controls", "SH", out=tmp_path / "kit")
+    cannot_run(result, "control pin SH lies on a transistor channel")
+
+
+def test_dice_holder_ring_node_on_a_port(tmp_path):
+    netlist = write(tmp_path, "dice_holder.cdl", hardening_cases.dice_holder())
+    liberty = write(tmp_path, "dice_holder.lib", hardening_cases.holder_liberty("dice_holder", ["SH"]))
+    result, report = deck("--netlist", netlist, "--liberty", liberty, out=tmp_path / "out")
+    entry = report["cells"]["dice_holder"]
+    assert entry["figures"]["unhardened_loops"] == 0
+    assert entry["figures"]["control_path_findings"] == 1
+    assert "ring node SH is a port" in entry["checks"]["control_paths"]["findings"][0]["text"]
+    assert result.returncode == 1
+
+
+def test_holder_control_paths_not_checked(tmp_path):
+    """With no clock or reset pin no switch is known, so the ring's control paths are not checked."""
+    netlist = write(tmp_path, "ring_holder.cdl", hardening_cases.ring_and_holder())
+    liberty = write(tmp_path, "ring_holder.lib", hardening_cases.holder_liberty("ring_holder", ["SH"]))
+    result, report = deck("--netlist", netlist, "--liberty", liberty, out=tmp_path / "out")
+    entry = report["cells"]["ring_holder"]
+    assert entry["checks"]["control_paths"]["state"] == "not checked"
+    assert "no clock or reset pin" in entry["checks"]["control_paths"]["reason"]
+    assert [loop["verdict"] for loop in entry["loops"]] == ["finding", "hardened"]
+    assert result.returncode == 1
+
+
+def test_three_state_bus_holder_needs_its_enable(tmp_path):
+    """Its enable is no control pin in the Liberty, so the cell is refused; named as a control it is judged."""
+    netlist = write(tmp_path, "tristate.cdl", hardening_cases.tristate_holder())
+    liberty = write(tmp_path, "tristate.lib", hardening_cases.liberty([hardening_cases.liberty_cell(
+        "tristate_holder", {"A": "input", "EN": "input", "Z": ("inout", "driver_type : bus_hold; ")})]))
+    result, _ = deck("--netlist", netlist, "--liberty", liberty, out=tmp_path / "liberty")
+    cannot_run(result, "feedback cycle")
+    result, report = deck("--netlist", netlist, "--controls", "EN", out=tmp_path / "controls")
+    entry = report["cells"]["tristate_holder"]
+    assert [(loop["nets"], loop["levels"]) for loop in entry["loops"]] == [(["Z", "ZH"], ["EN=0"])]
+    assert result.returncode == 1
+
+
+def test_bus_hold_pin_on_no_loop(tmp_path):
+    netlist = write(tmp_path, "idle.cdl", hardening_cases.holder_with_idle_pin())
+    liberty = write(tmp_path, "idle.lib", hardening_cases.holder_liberty("idle_holder", ["SH", "SH2"]))
+    result, _ = deck("--netlist", netlist, "--liberty", liberty, out=tmp_path / "out")
+    cannot_run(result, "marks SH2 bus_hold, but no storage loop holds it")
+
+
+def test_bus_hold_pin_missing_from_the_netlist(tmp_path):
+    netlist = write(tmp_path, "holder.cdl", hardening_cases.holder("holder", "SH"))
+    liberty = write(tmp_path, "holder.lib", hardening_cases.holder_liberty("holder", ["SH", "SHX"]))
+    result, _ = deck("--netlist", netlist, "--liberty", liberty, out=tmp_path / "out")
+    cannot_run(result, "bus_hold pin SHX is not a port of the netlist")
 
 
 def test_liberty_control_that_the_netlist_lacks(tmp_path):

@@ -117,3 +117,75 @@ def dff_liberty(name, clock, extra_pins=None):
     pins.update(extra_pins or {})
     groups = f'    ff (IQ, IQN) {{ clocked_on : "{clock}"; next_state : "D"; }}'
     return liberty([liberty_cell(name, pins, groups)])
+
+
+def holder(name, pin):
+    """The bus holder's two inverters on one inout pin."""
+    return subckt(name, [pin, "VDD", "VSS"], [
+        f"MN0 NET1 {pin} VSS VSS {NMOS}",
+        f"MP0 NET1 {pin} VDD VDD {PMOS}",
+        f"MN1 {pin} NET1 VSS VSS sg13_lv_nmos m=1 w=300.00n l=700.00n ng=1",
+        f"MP1 {pin} NET1 VDD VDD sg13_lv_pmos m=1 w=300.00n l=700.00n ng=1",
+    ])
+
+
+def holder_with_idle_pin():
+    """A bus holder with a second inout pin that an inverter drives and no loop holds."""
+    return subckt("idle_holder", ["SH", "SH2", "VDD", "VSS"], [
+        f"MN0 NET1 SH VSS VSS {NMOS}",
+        f"MP0 NET1 SH VDD VDD {PMOS}",
+        f"MN1 SH NET1 VSS VSS {NMOS}",
+        f"MP1 SH NET1 VDD VDD {PMOS}",
+        f"MN2 SH2 NET1 VSS VSS {NMOS}",
+        f"MP2 SH2 NET1 VDD VDD {PMOS}",
+    ])
+
+
+def dice_holder():
+    """A DICE ring whose first node is the inout pin SH."""
+    nodes = ["SH", "X2", "X3", "X4"]
+    lines = []
+    for index, node in enumerate(nodes):
+        lines += [f"MP{index} {node} {nodes[index - 1]} VDD VDD {PMOS}",
+                  f"MN{index} {node} {nodes[(index + 1) % 4]} VSS VSS {NMOS}"]
+    return subckt("dice_holder", ["SH", "VDD", "VSS"], lines)
+
+
+def holder_liberty(name, pins):
+    """Every pin an inout that the Liberty marks bus_hold."""
+    return liberty([liberty_cell(name, {pin: ("inout", "driver_type : bus_hold; ") for pin in pins})])
+
+
+def hold_only_liberty(name):
+    """A flip-flop's Liberty that names no clock and marks Q bus_hold."""
+    return liberty([liberty_cell(name, {
+        "D": "input", "CLK": "input", "Q": ("inout", "driver_type : bus_hold; ")})])
+
+
+def ring_and_holder():
+    """A DICE ring inside the cell beside the bus holder's loop on SH."""
+    nodes = ["X1", "X2", "X3", "X4"]
+    lines = []
+    for index, node in enumerate(nodes):
+        lines += [f"MP{index} {node} {nodes[index - 1]} VDD VDD {PMOS}",
+                  f"MN{index} {node} {nodes[(index + 1) % 4]} VSS VSS {NMOS}"]
+    lines += [line for line in holder("ring_holder", "SH").splitlines() if line.startswith("M")]
+    lines = [line.replace("MN0 NET1", "MN4 NET1").replace("MP0 NET1", "MP4 NET1")
+             .replace("MN1 SH", "MN5 SH").replace("MP1 SH", "MP5 SH") for line in lines]
+    return subckt("ring_holder", ["SH", "VDD", "VSS"], lines)
+
+
+def tristate_holder():
+    """A three-state inverter onto Z, which a bus holder keeps while EN is low."""
+    return subckt("tristate_holder", ["A", "EN", "Z", "VDD", "VSS"], [
+        f"MP0 ENB EN VDD VDD {PMOS}",
+        f"MN0 ENB EN VSS VSS {NMOS}",
+        f"MP1 N1 A VDD VDD {PMOS}",
+        f"MP2 Z ENB N1 VDD {PMOS}",
+        f"MN1 Z EN N2 VSS {NMOS}",
+        f"MN2 N2 A VSS VSS {NMOS}",
+        f"MN3 ZH Z VSS VSS {NMOS}",
+        f"MP3 ZH Z VDD VDD {PMOS}",
+        "MN4 Z ZH VSS VSS sg13_lv_nmos m=1 w=300.00n l=700.00n ng=1",
+        "MP4 Z ZH VDD VDD sg13_lv_pmos m=1 w=300.00n l=700.00n ng=1",
+    ], pininfo=["A:I", "EN:I", "Z:B", "VDD:B", "VSS:B"])

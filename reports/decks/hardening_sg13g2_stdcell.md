@@ -75,4 +75,4 @@ sg13g2_antennanp, sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4, sg13g2_fill_8
 - sg13g2_fill_2: no devices
 - sg13g2_fill_4: no devices
 - sg13g2_fill_8: no devices
-- sg13g2_sighold: bus holder on SH (Liberty driver_type bus_hold), analysed at one level
+- sg13g2_sighold: bus holder on SH (Liberty driver_type bus_hold, every signal pin an inout that it marks so), analysed at one level
