@@ -141,14 +141,18 @@ def holder_with_idle_pin():
     ])
 
 
-def dice_holder():
-    """A DICE ring whose first node is the inout pin SH."""
-    nodes = ["SH", "X2", "X3", "X4"]
+def ring(nodes):
+    """DICE ring devices: each node pulled up by its predecessor and down by its successor."""
     lines = []
     for index, node in enumerate(nodes):
         lines += [f"MP{index} {node} {nodes[index - 1]} VDD VDD {PMOS}",
                   f"MN{index} {node} {nodes[(index + 1) % 4]} VSS VSS {NMOS}"]
-    return subckt("dice_holder", ["SH", "VDD", "VSS"], lines)
+    return lines
+
+
+def dice_holder():
+    """A DICE ring whose first node is the inout pin SH."""
+    return subckt("dice_holder", ["SH", "VDD", "VSS"], ring(["SH", "X2", "X3", "X4"]))
 
 
 def holder_liberty(name, pins):
@@ -164,11 +168,7 @@ def hold_only_liberty(name):
 
 def ring_and_holder():
     """A DICE ring inside the cell beside the bus holder's loop on SH."""
-    nodes = ["X1", "X2", "X3", "X4"]
-    lines = []
-    for index, node in enumerate(nodes):
-        lines += [f"MP{index} {node} {nodes[index - 1]} VDD VDD {PMOS}",
-                  f"MN{index} {node} {nodes[(index + 1) % 4]} VSS VSS {NMOS}"]
+    lines = ring(["X1", "X2", "X3", "X4"])
     lines += [line for line in holder("ring_holder", "SH").splitlines() if line.startswith("M")]
     lines = [line.replace("MN0 NET1", "MN4 NET1").replace("MP0 NET1", "MP4 NET1")
              .replace("MN1 SH", "MN5 SH").replace("MP1 SH", "MP5 SH") for line in lines]
