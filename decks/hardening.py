@@ -11,7 +11,7 @@ if not __package__:
 from decks import common
 from decks.common import DeckError
 from decks.liberty import read_liberty
-from decks.spice import flatten, read_netlist
+from decks.spice import flatten, read_netlist, sort_elements
 
 DECK = "hardening"
 RULES = Path(__file__).resolve().parent / "rules" / "hardening.toml"
@@ -140,7 +140,6 @@ class Cell:
         self.ports = list(ports)
         self.rules = rules
         self.bus_hold = list(bus_hold)
-        self.classes = {kind: {model.lower() for model in rules["classes"][kind]} for kind in rules["classes"]}
         self.devices = []
         self.skipped = {}
         self.sort(elements)
@@ -169,12 +168,11 @@ class Cell:
                             "so its level cannot be set")
 
     def sort(self, elements):
-        unknown = {}
         self.bulks = []
-        for element in elements:
-            model = element.model
-            if model in self.classes["nmos"] or model in self.classes["pmos"]:
-                kind = "nmos" if model in self.classes["nmos"] else "pmos"
+        for kind, element in sort_elements(self.name, elements, self.rules["classes"]):
+            if kind == "not_analysed":
+                self.skipped[element.model] = self.skipped.get(element.model, 0) + 1
+            elif kind in ("nmos", "pmos"):
                 if len(element.nets) != 4:
                     raise DeckError(f"cell {self.name}: {element.name} has {len(element.nets)} terminals, "
                                     "not drain, gate, source and bulk")
@@ -182,15 +180,6 @@ class Cell:
                 device = Device(element.name, kind, drain, gate, source)
                 self.devices.append(device)
                 self.bulks.append((device, bulk))
-            elif model in self.classes["not_analysed"]:
-                self.skipped[model] = self.skipped.get(model, 0) + 1
-            elif model.upper() in {name.upper() for name in self.classes["wiring"]}:
-                continue
-            else:
-                unknown.setdefault(model, element.name)
-        if unknown:
-            listed = ", ".join(f"{model} ({name})" for model, name in sorted(unknown.items()))
-            raise DeckError(f"cell {self.name} has device classes in no list of the rule file: {listed}")
 
     def structural_direction(self, port):
         """A port that only gates devices is an input; one on a channel drives or is driven."""

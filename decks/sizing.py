@@ -14,7 +14,7 @@ if not __package__:
 
 from decks import common, stacks
 from decks.common import DeckError
-from decks.spice import flatten, read_netlist
+from decks.spice import flatten, read_netlist, sort_elements
 
 DECK = "sizing"
 RULES = Path(__file__).resolve().parent / "rules" / "sizing.toml"
@@ -249,7 +249,6 @@ class Cell:
         self.k_square = k_square
         self.physics = physics
         self.load = rules["prediction"]["load_ff"] * 1e-15
-        self.classes = {kind: {model.lower() for model in rules["classes"][kind]} for kind in rules["classes"]}
         self.transistors = []
         self.skipped = {}
         self.wiring = 0
@@ -257,23 +256,14 @@ class Cell:
         self.sort(elements)
 
     def sort(self, elements):
-        unknown = {}
-        for element in elements:
-            model = element.model
-            if model in self.classes["nmos"] or model in self.classes["pmos"]:
-                kind = "nmos" if model in self.classes["nmos"] else "pmos"
+        for kind, element in sort_elements(self.name, elements, self.rules["classes"]):
+            if kind in ("nmos", "pmos"):
                 self.transistors.append((kind, self.transistor(element)))
-            elif model in self.classes["not_analysed"]:
-                self.skipped.setdefault(model, 0)
-                self.skipped[model] += 1
-            elif model.upper() in {name.upper() for name in self.classes["wiring"]}:
+            elif kind == "not_analysed":
+                self.skipped[element.model] = self.skipped.get(element.model, 0) + 1
+            else:
                 self.wiring += 1
                 self.capacitor(element)
-            else:
-                unknown.setdefault(model, element.name)
-        if unknown:
-            listed = ", ".join(f"{model} ({name})" for model, name in sorted(unknown.items()))
-            raise DeckError(f"cell {self.name} has device classes in no list of the rule file: {listed}")
 
     def capacitor(self, element):
         value = element.value

@@ -151,3 +151,23 @@ def flatten(circuit, found, defined, nets=None, prefix="", depth=0):
                 inner[inside.expanded_name()] = outer(outside.expanded_name())
         elements += flatten(called, found, defined, inner, f"{prefix}{call.expanded_name()}/", depth + 1)
     return elements
+
+
+def sort_elements(cell, elements, classes):
+    """Elements by the rule file's classes: nmos, pmos, not_analysed or wiring; a class in no list is an error."""
+    lists = {kind: {model.lower() for model in classes[kind]} for kind in ("nmos", "pmos", "not_analysed")}
+    wiring = {name.upper() for name in classes["wiring"]}
+    sorted_elements = []
+    unknown = {}
+    for element in elements:
+        kind = next((kind for kind, models in lists.items() if element.model in models), None)
+        if kind is None and element.model.upper() in wiring:
+            kind = "wiring"
+        if kind is None:
+            unknown.setdefault(element.model, element.name)
+        else:
+            sorted_elements.append((kind, element))
+    if unknown:
+        listed = ", ".join(f"{model} ({name})" for model, name in sorted(unknown.items()))
+        raise DeckError(f"cell {cell} has device classes in no list of the rule file: {listed}")
+    return sorted_elements
