@@ -115,6 +115,7 @@ sizing-example: venv
 hardening-deck: venv
 	$(TIMER) $(PYTHON) -m decks.hardening --netlist '$$PDK_ROOT/$(KIT)/cdl/sg13g2_stdcell.cdl' \
 	  --liberty '$$PDK_ROOT/$(KIT)/lib/sg13g2_stdcell_$(TYPICAL).lib' \
+	  --gds '$$PDK_ROOT/$(KIT)/gds/sg13g2_stdcell.gds' \
 	  --out build/decks/hardening/sg13g2_stdcell; test $$? -le 1
 
 # deck against the kit's DRC on the same GDS, timed one after the other

@@ -116,6 +116,8 @@ def conforms(value, kind):
     if kind == "layer":
         return (isinstance(value, list) and len(value) == 2
                 and all(isinstance(part, int) and not isinstance(part, bool) and part >= 0 for part in value))
+    if kind == "layers":
+        return isinstance(value, list) and all(conforms(part, "layer") for part in value)
     if kind == "text":
         return isinstance(value, str) and value != ""
     if kind == "texts":
@@ -131,6 +133,7 @@ def describe(kind):
         "positive": "a positive number",
         "span": "a pair of increasing numbers",
         "layer": "a [layer, datatype] pair",
+        "layers": "a list of [layer, datatype] pairs",
         "text": "a text",
         "texts": "a list of texts",
         "names": "a list of texts, which may be empty",

@@ -1,4 +1,4 @@
-# Upset hardening deck, netlist part
+# Upset hardening deck
 
 import sys
 from dataclasses import dataclass
@@ -10,7 +10,10 @@ if not __package__:
 
 from decks import common
 from decks.common import DeckError
+from decks.extraction import REQUIRED as LAYOUT_REQUIRED
+from decks.extraction import Extractor
 from decks.liberty import read_liberty
+from decks import spacing
 from decks.spice import flatten, read_netlist, sort_elements
 
 DECK = "hardening"
@@ -32,7 +35,16 @@ CHECKS = {
     "loops": "every storage loop is made of whole DICE rings or is an output keeper",
     "control_paths": "every write, transfer and reset path to a ring node has two switches in series "
                      "on local chains that share no net but the port",
+    "pair_same_value": "diffusions of ring nodes i and i+2 that one strike can upset together are at least "
+                       "the minimum apart",
+    "pair_adjacent": "the n+ of a ring node at 1 and the p+ of its predecessor at 0 are at least the minimum apart",
+    "pair_across_latches": "sensitive diffusions of master and slave groups of two logical nodes are at least "
+                           "the minimum apart",
+    "control_spacing": "the diffusions of the two local chains that control a path are at least the minimum apart",
 }
+
+LAYOUT_CHECKS = ("pair_same_value", "pair_adjacent", "pair_across_latches", "control_spacing")
+PAIR_CHECKS = {"same value": "pair_same_value", "adjacent": "pair_adjacent", "across latches": "pair_across_latches"}
 
 REQUIRED = {
     "spacing.min_um": "positive",
@@ -44,7 +56,7 @@ REQUIRED = {
     "controls.pins": "names",
     "search.max_controls": "positive",
     "search.max_series_devices": "positive",
-}
+} | LAYOUT_REQUIRED
 
 INPUT = "input"
 
@@ -169,6 +181,8 @@ class Cell:
 
     def sort(self, elements):
         self.bulks = []
+        self.transistors = []
+        self.device_by_name = {}
         for kind, element in sort_elements(self.name, elements, self.rules["classes"]):
             if kind == "not_analysed":
                 self.skipped[element.model] = self.skipped.get(element.model, 0) + 1
@@ -179,6 +193,8 @@ class Cell:
                 drain, gate, source, bulk = element.nets
                 device = Device(element.name, kind, drain, gate, source)
                 self.devices.append(device)
+                self.transistors.append((kind, element))
+                self.device_by_name[element.name] = device
                 self.bulks.append((device, bulk))
 
     def structural_direction(self, port):
@@ -347,6 +363,8 @@ class Cell:
         held = []
         self.feedback = False
         self.level_stages = []
+        self.level_table = dict(levels)
+        self.held = held
         for label, level in levels:
             for component, driven, stages in self.cycles(level):
                 self.feedback = True
@@ -632,6 +650,7 @@ class HardeningReport(common.Report):
                 lines.append(f"| {name} | {path['node']} | {path['kind']} | {path['end']} | {switches} | "
                              f"{path['finding'] or 'none'} |")
             lines.append("")
+        lines += self.layout_lines(storage)
         for kind, title in (("combinational", "Combinational cells"), ("not analysed", "Cells not analysed")):
             names = kinds.get(kind, [])
             if names:
@@ -642,12 +661,57 @@ class HardeningReport(common.Report):
         return "\n".join(lines).rstrip() + "\n"
 
 
+    def layout_lines(self, storage):
+        measured = [name for name, entry in self.cells.items() if "layout" in entry]
+        if not measured:
+            return []
+        matched = [name for name in measured if self.cells[name]["layout"]["matched"]]
+        minimum, basis = self.limit
+        lines = ["## Layout", "",
+                 f"The layout of {len(matched)} of {len(measured)} cells with transistors matches the netlist. "
+                 f"Sensitive pairs and control chains are held to {minimum:.2f} um, the {basis}.", ""]
+        shown = [name for name in storage if name in measured]
+        if shown:
+            lines += ["| Cell | Layout | DICE storage | Least pair spacing (um) | Least chain spacing (um) | "
+                      "Pair findings | Chain findings |", "|---|---|---|---|---|---|---|"]
+            for name in shown:
+                entry = self.cells[name]
+                figures = entry["figures"]
+                pair_count = sum(len(entry["checks"][check]["findings"]) for check in PAIR_CHECKS.values())
+                chain_count = len(entry["checks"]["control_spacing"]["findings"])
+                lines.append(f"| {name} | {'matches' if entry['layout']['matched'] else 'does not match'} | "
+                             f"{entry['layout']['storage']} | {number(figures.get('min_pair_spacing_um'))} | "
+                             f"{number(figures.get('min_control_spacing_um'))} | {pair_count} | {chain_count} |")
+            lines.append("")
+        pairs = [(name, item) for name in shown for item in self.cells[name]["layout"]["pairs"]]
+        if pairs:
+            lines += ["### Sensitive pairs", "", "| Cell | State | Kind | Diffusions | Distance (um) | Limited |",
+                      "|---|---|---|---|---|---|"]
+            for name, item in sorted(pairs, key=lambda entry: (entry[0], entry[1]["distance_um"])):
+                diffusions = " with ".join(f"{kind} {node}" for kind, node in zip(item["types"], item["nodes"]))
+                lines.append(f"| {name} | {item['state']} | {item['kind']} | {diffusions} | "
+                             f"{item['distance_um']:.3f} | {'yes' if item['limited'] else 'no'} |")
+            lines.append("")
+        paths = [(name, path) for name in shown for path in self.cells[name]["layout"]["control_paths"]]
+        if paths:
+            lines += ["### Control chains", "", "| Cell | Node | Kind | From | Chains | Spacing (um) |",
+                      "|---|---|---|---|---|---|"]
+            for name, path in paths:
+                chains = " / ".join(" ".join(chain) for chain in path["chains"])
+                lines.append(f"| {name} | {path['node']} | {path['kind']} | {path['end']} | {chains} | "
+                             f"{number(path['spacing_um'])} |")
+            lines.append("")
+        return lines
+
+
+def number(value):
+    return "none" if value is None else f"{value:.3f}"
+
+
 class Deck:
     def __init__(self, values):
         rules = values.get("rules") or str(RULES)
         self.rules = common.read_rules(rules, REQUIRED)
-        if values.get("gds"):
-            raise DeckError("the layout part of the deck (pair and chain spacing) is not built, so a GDS cannot be judged")
         device_names = self.rules["classes"]["nmos"] + self.rules["classes"]["pmos"] + self.rules["classes"]["not_analysed"]
         self.directions = {}
         self.path, self.netlist, self.found, spellings = read_netlist(values.get("netlist"), device_names,
@@ -675,11 +739,24 @@ class Deck:
             if absent:
                 raise DeckError(f"Liberty {self.liberty_path} has no cell {', '.join(absent)}")
 
+        # read the layout part's GDS
+        self.extractor = None
+        if values.get("gds"):
+            gds = common.input_file(values.get("gds"), "GDS")
+            layout = common.read_layout(gds)
+            absent = [name for name in self.cells if layout.cell(name) is None]
+            if absent:
+                raise DeckError(f"GDS {gds} has no cell {', '.join(absent)}")
+            models = {kind: self.rules["classes"][kind][0] for kind in ("nmos", "pmos")}
+            self.extractor = Extractor(layout, self.rules, models)
+
         self.report = HardeningReport(DECK, CHECKS)
+        self.report.limit = (float(self.rules["spacing"]["min_um"]), self.rules["spacing"]["basis"])
         self.report.inputs = {
             "netlist": values.get("netlist"),
             "liberty": values.get("liberty"),
             "controls": values.get("controls"),
+            "gds": values.get("gds"),
             "rules": values.get("rules") or "decks/rules/hardening.toml",
         }
 
@@ -729,6 +806,11 @@ class Deck:
             except DeckError as error:
                 raise DeckError(f"netlist {self.path}: {error}") from error
             self.judge(name, cell, source, sequential)
+            if self.extractor is not None and cell.devices:
+                self.measure(name, cell)
+            elif self.extractor is None:
+                for check in LAYOUT_CHECKS:
+                    self.report.not_checked(name, check, "no GDS given")
         return self.report
 
     def judge(self, name, cell, source, sequential):
@@ -839,6 +921,82 @@ class Deck:
         report.figure(name, "keepers", keepers)
         report.figure(name, "rings", len(cell.rings))
         report.figure(name, "control_path_findings", findings)
+
+
+    # Layout part
+
+    def measure(self, name, cell):
+        report = self.report
+        entry = report.cell(name)
+        extracted = self.extractor.extract(name, cell.transistors)
+        layout = entry["layout"] = {"matched": extracted.matched, "devices": extracted.devices,
+                                    "pairs": [], "control_paths": []}
+        for text, label in extracted.conflicts:
+            report.note(name, f"label {text} sits on the net that the netlist match names {label}")
+        if not extracted.matched:
+            raise DeckError(f"cell {name}: the layout does not match the netlist, so its nets cannot be named "
+                            f"({', '.join(extracted.unpaired[:6])} unpaired)")
+        if not cell.rings:
+            layout["storage"] = "no DICE storage"
+            for check in LAYOUT_CHECKS:
+                report.not_checked(name, check, "no DICE storage")
+            return
+        layout["storage"] = f"{len(cell.rings)} DICE rings"
+        minimum = float(self.rules["spacing"]["min_um"])
+
+        # sensitive pairs
+        joined = spacing.groups(cell, entry["control_paths"], entry["transfers"])
+        home_nets = spacing.homes(cell, joined)
+        acting = spacing.images(cell, joined, entry["transfers"])
+        absent = sorted({net for nets in home_nets.values() for net in nets} - set(extracted.n_diffusion))
+        if absent:
+            raise DeckError(f"cell {name}: storage net {', '.join(absent)} is not found in the layout")
+        layout["groups"] = {node: sorted(nets) for node, nets in sorted(home_nets.items())}
+        limited = []
+        for logical in spacing.logical_rings(cell, entry["transfers"]):
+            for pair in spacing.pairs(cell, extracted, logical, home_nets, acting):
+                shapes = [shape_um(polygon, extracted.dbu) for polygon in pair.pop("shapes")]
+                layout["pairs"].append(pair)
+                if not pair["limited"]:
+                    continue
+                limited.append(pair["distance_um"])
+                if pair["distance_um"] < minimum:
+                    first, second = pair["nodes"]
+                    report.finding(name, PAIR_CHECKS[pair["kind"]],
+                                   f"{pair['types'][0]} of {first} and {pair['types'][1]} of {second} "
+                                   f"({pair['kind']}, {pair['state']}) are {pair['distance_um']:.3f} um apart",
+                                   shapes, pair["distance_um"], f">= {minimum:.3f} um")
+        if limited:
+            report.figure(name, "min_pair_spacing_um", min(limited))
+
+        # control chains
+        measured = []
+        for path in entry["control_paths"]:
+            value, polygons = spacing.control_spacing(cell, extracted, path)
+            chains = [switch["chain_nets"] for switch in path["switches"]]
+            layout["control_paths"].append({"node": path["node"], "kind": path["kind"], "end": path["end"],
+                                            "chains": chains, "spacing_um": value})
+            if value is None:
+                report.note(name, f"{path['kind']} path of {path['node']} from {path['end']}: a switch has no "
+                                  "chain diffusion in the cell, so no strike inside it opens the path")
+                continue
+            measured.append(value)
+            if value < minimum:
+                reason = f"the netlist finds {path['finding']}" if path["finding"] else \
+                    f"its chains are {value:.3f} um apart"
+                report.finding(name, "control_spacing", f"{path['kind']} path of {path['node']} from "
+                                                        f"{path['end']}: {reason}",
+                               [shape_um(polygon, extracted.dbu) for polygon in polygons], value,
+                               f">= {minimum:.3f} um")
+        if measured:
+            report.figure(name, "min_control_spacing_um", min(measured))
+
+
+def shape_um(polygon, dbu):
+    if polygon.is_box():
+        box = polygon.bbox()
+        return [box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu]
+    return [value * dbu for point in polygon.each_point_hull() for value in (point.x, point.y)]
 
 
 def main(scope=None, argv=None):

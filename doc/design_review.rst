@@ -276,7 +276,7 @@ The shared design review of the four work orders (the lclayout technology file, 
 Review of the hardening deck work orders
 ----------------------------------------
 
-A second reviewer read the two hardening deck work orders and showed findings 20 to 24 of the shared design review. Finding 20 concerns the netlist part and is covered below. Findings 21 to 24 concern the layout part (pair kinds, net naming by NetlistComparer, n+ from Activ outside pSD, overlapping sets), which is open in signoff/pending as plan:deck:hardening, and their rows come with it.
+A second reviewer read the two hardening deck work orders and showed findings 20 to 24 of the shared design review. Finding 20 concerns the netlist part. Findings 21 to 24 concern the layout part (pair kinds, net naming by NetlistComparer, n+ from Activ outside pSD, overlapping sets). Every test named below is in tests/test_hardening_layout.py unless another file is given, and the layouts are drawn by tests/cases/hardening_layouts.py.
 
 .. list-table::
    :header-rows: 1
@@ -294,6 +294,78 @@ A second reviewer read the two hardening deck work orders and showed findings 20
      - high
      - Control pins also come from ``clock`` and ``clock_gate_clock_pin`` marks and from a statetable's clock, the input whose one level holds the state with every other input free. A feedback cycle with no control pin is exit 2.
      - tests/test_hardening_deck.py: test_kit_cell on sg13g2_lgcp_1 and sg13g2_slgcp_1 (one unhardened loop each), test_statetable_clock_alone (a Liberty written in tests/cases/hardening_cases.py whose CLK has no clock mark), test_statetable_without_a_holding_input_names_no_clock and test_garbled_statetable_row, and test_ck_clock_without_liberty_is_not_combinational (a flip-flop with no Liberty and no control list is exit 2).
+   * - 21
+     - The across-latch pair was type-matched while the slave holds the complement.
+     - With clocked-inverter transfer S_i = not M_i, so the pair that flipped in the review (S1 with M3) is an n+ with a p+, which a same-type rule never measures. Read the other way, the rule failed the rotated floorplan that the latch rule allows.
+     - high
+     - Sensitivity by value (n+ on a node at 1, p+ on a node at 0), with the slave value inverted where the transfer inverts, state by state. The kinds were then refined by the review of the layout part below (L1, L2).
+     - test_pair_one_grid_step_from_the_minimum[across] (the n+ of M1 with the p+ of S3 at 2.995 um is a finding, at 3.005 um it is clean), test_complement_slave_pairs_by_value_not_by_type (the n+ of M1 2.0 um from the n+ of S3 is no pair).
+   * - 22
+     - Labelled layouts would never reach NetlistComparer.
+     - Kit and supplier cells label their ports, not X1 to X4, so "by label, else NetlistComparer" would exit 2 on every library a client receives.
+     - high
+     - Every net is named by NetlistComparer, and labels only break ties. A label on a net that the match names otherwise is a note.
+     - test_layout_named_through_the_netlist_match[ports] and [none] (the same pairs and figures as the labelled layout), test_label_that_the_match_contradicts_is_noted, test_kit_flip_flops_have_no_dice_storage, and `make decks`, where all 79 kit cells with transistors match.
+   * - 23
+     - n+ read from nSD would be empty.
+     - No kit cell draws nSD (7/0), and the kit's LVS takes n+ as Activ outside pSD. A deck that took n+ from nSD would measure only p+ pairs and pass NMOS drains 0.5 um apart.
+     - high
+     - n+ is Activ outside pSD and p+ is Activ in pSD and NWell (decks/extraction.py, layers from decks/rules/hardening.toml).
+     - The test layouts draw no nSD, and test_pair_one_grid_step_from_the_minimum[same-value-n], [adjacent] and [adjacent-x3] catch n+ pairs at 2.995 um.
+   * - 24
+     - The write path's inner node was put in the node's group, and overlapping sets read as clean.
+     - While M_i holds both write switches are off, so a shared write diffusion would fail a correct cell. klayout.db's separation check returns nothing for overlapping regions.
+     - medium
+     - Only nets that switches join to the node while its ring holds are in its group. Touching or overlapping sets are 0 um apart, found polygon by polygon.
+     - test_write_path_inner_node_is_in_no_group, test_touching_or_overlapping_sets_are_zero_apart, test_butted_diffusions_of_an_adjacent_pair_are_zero_apart.
+
+Review of the layout part
+-------------------------
+
+The layout part first took the pair kinds of a flip-flop on logical nodes, as the architecture does, with one change: pairs inside one ring followed that ring's own order. That change went to a design review. The reviewer had the work order, the architecture's DICE and hardening sections, the plan amendment on local chains and the changed plan. It probed the rules with ngspice at typical (1.2 V, 25 °C), striking pairs of nodes of the case netlists with double-exponential currents (5 ps rise, 50 ps fall), and ran KLayout extraction on the kit's cells. It quoted each charge two ways: with the current running on after the node passes the rail, and with it stopped there. The change itself held: on dice_dff_clkinv the slave's own weak pair (S2 n+ with S1 p+) flipped at 3.9 fC, while the logical-node rule would have left it unlimited. Its five findings and what became of each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 25 6 20 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Pairs across two rings were still taken on logical nodes, so the inversion came back across rings.
+     - dice_dff_clkinv with M = 1010 and S = 0101, struck near the falling CLK edge: M1 n+ with S2 n+ (left unlimited) flipped at 21.1 fC, and M2 p+ with S1 p+ (unlimited) at 21.1 fC. M1 n+ with S4 n+, which the rule limited, needed 116 fC, or more than 200 fC with the current stopped at the rail.
+     - high
+     - A master node acts through the slave node that it writes, and the slave ring judges the pair by its own order and values.
+     - test_master_pair_acts_through_the_slave_node_it_writes (M1 n+ with S2 n+ at 2.995 um is a finding, M1 n+ with S4 n+ at 2.0 um is printed without a limit).
+   * - L2
+     - No rule said which ring judges a net that lies in the groups of two rings.
+     - dice_dff_tg with its slave ring reversed: S4 n+ with S1 p+ flipped at 3.9 fC but was "other" in the master's order, and M2 n+ with M3 p+ (master "other") flipped at 25 fC against 16.4 fC for the master's limited pair.
+     - high
+     - Every ring on which both nodes act judges the pair, and the pair is limited where any of them limits it.
+     - test_reversed_slave_ring_keeps_its_own_weak_pair, test_master_pair_limited_by_the_joined_slave_ring (the reversed ring is drawn from hardening_cases.reversed_slave).
+   * - L3
+     - The group walk took the inner nodes of reset paths into the groups.
+     - dice_latch_reset was taken as holding at CLK=0, RESET_B=0, so the walk crossed the open reset switches and put R1 in X1's group. With the current running past the rail, R1 p+ with X3 p+ flipped at 18.0 fC, and so did write-path inner nodes (W1 p+ with X3 p+ at 18.0 fC). With the current stopped at the rail, every one of these needed more than 200 fC.
+     - medium
+     - The deck takes a strike current to stop at the rail, where the junction is forward biased, and a ring holds only where no write, transfer or reset path into it is open. The inner nodes of write and reset paths are in no group.
+     - test_reset_path_inner_node_is_in_no_group (R1 1.0 um from X3 is no pair), test_write_path_inner_node_is_in_no_group, test_transfer_inner_nodes_join_the_slave_group.
+   * - L4
+     - The first layer recipe failed the match on 9 sequential kit cells.
+     - sg13g2_dfrbpq_1: the CLK inverter's n+ source reaches VSS only through a butted pSD tap, so extraction gave 24 nets against 21. The chain nets still paired, so no exit 2 fired.
+     - medium
+     - The substrate tap and the butted-tap joints of the kit's LVS are extracted, and any cell whose layout does not match its netlist is exit 2.
+     - test_kit_flip_flops_have_no_dice_storage, test_layout_without_a_storage_device_cannot_be_named, and `make decks` on all 79 kit cells with transistors.
+   * - L5
+     - A cell whose every path has a switch gated straight from the port prints no chain figure.
+     - A copy of dice_latch with each second write switch an NMOS gated by CLK: all four paths pair {CLK} with a local chain, the netlist part finds nothing, and no min_control_spacing_um is printed.
+     - low
+     - The report notes each such path, and the missing figure fails a spec row on the cell, which is the safe side. A strike inside the cell cannot open a switch gated from the port.
+     - test_no_path_with_chains_on_every_switch_prints_no_figure, test_switch_on_the_port_gives_no_chain_spacing.
+
+The reviewer found no fault in the handling of overlapping and touching sets, in the greatest-over-pairs rule for paths of two and three switches, in the groups of clocked-inverter and split transfers, and in naming unlabelled kit layouts. It did not run the slow corner, charges above 200 fC, or any drawn DICE layout, because none existed at the time.
 
 Review of the bus-holder change
 -------------------------------

@@ -107,6 +107,17 @@ A bus holder is analysed at one level and each of its loops is judged like any o
 
 Two rules came with it from the design review of this change (doc/design_review.rst, Review of the bus-holder change). A control pin that lies on a transistor channel is exit 2, because its level cannot be set at the pin, so a bus holder whose pin is named like a clock does not come out combinational. A DICE ring node that is a port is a control-path finding, because it is written from outside the cell through no switch, and a cell without a control pin has its control paths reported as not checked.
 
+Pair kinds in the layout part
+-----------------------------
+
+The architecture takes the pair kinds of a flip-flop on logical nodes, master node M_i and slave node S_i with S_i inverted where the transfer inverts. Worked through a clocked-inverter flip-flop, whose slave ring runs the same way as its master ring, that rule limits the wrong combination inside the slave. There S_i = not M_i, so the slave's own weak pair (the n+ of S_k at 1 with the p+ of S_(k-1) at 0) comes out on logical nodes as the other adjacent combination and goes without a limit. The hardening deck therefore judges each pair by the rings' own orders:
+
+* A strike on a ring node acts on the node, on the ring nodes that switches join to it, and on the slave node that it writes. An upset master node writes its slave node wrong, whether or not the transfer inverts.
+* Every ring on which both nodes of a pair act judges the pair by its own order and values (same value for nodes i and i+2, adjacent for node i at 1 with node i-1 at 0). The pair is limited where any of these rings limits it. A pair that is limited only through another ring than its own is reported as across latches.
+* A ring holds at a control level when a held storage loop contains it and no write, transfer or reset path into it is open. A node's group takes in what its switches reach at the levels where its ring holds, and for a slave node also at the levels where its master holds. The inner node of a write or reset path is therefore in no group. This takes a strike current to stop once its node passes the rail, where the junction is forward biased.
+
+The rule went to a design review of its own (doc/design_review.rst, Review of the layout part), whose ngspice probes gave the charges quoted there.
+
 Minimum pulse width
 -------------------
 

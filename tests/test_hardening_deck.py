@@ -423,11 +423,6 @@ def test_feedback_on_data_inputs_alone(tmp_path):
     cannot_run(result, "feedback cycle")
 
 
-def test_gds_is_refused_until_the_layout_part(tmp_path):
-    result, _ = deck("--netlist", CASES / "plain_dff.cdl", "--gds", ROOT / "README.md", out=tmp_path)
-    cannot_run(result, "layout part")
-
-
 @pytest.mark.parametrize("rules, words", [
     ("[spacing]\nmin_um = 3.0\n", "lacks spacing.basis"),
     ("[spacing\n", "cannot be read"),

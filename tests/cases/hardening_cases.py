@@ -189,3 +189,22 @@ def tristate_holder():
         "MN4 Z ZH VSS VSS sg13_lv_nmos m=1 w=300.00n l=700.00n ng=1",
         "MP4 Z ZH VDD VDD sg13_lv_pmos m=1 w=300.00n l=700.00n ng=1",
     ], pininfo=["A:I", "EN:I", "Z:B", "VDD:B", "VSS:B"])
+
+
+def reversed_slave():
+    """dice_dff_tg with its slave ring running the other way: S_i pulled up by S_(i+1) and down by S_(i-1)."""
+    drop = [f"M{kind}{number}" for kind in "PN" for number in range(26, 30)]
+    lines = []
+    for index in range(4):
+        node, after, before = (f"S{(index + step) % 4 + 1}" for step in (0, 1, -1))
+        lines += [f"MP{26 + index} {node} {after} VDD VDD sg13_lv_pmos m=1 w=200.00n l=130.00n ng=1",
+                  f"MN{26 + index} {node} {before} VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1"]
+    return edited("dice_dff_tg", "reversed_slave", lines, drop=drop)
+
+
+def port_gated_writes():
+    """dice_latch whose second write switch of every node is one NMOS gated straight from CLK."""
+    drop = [f"M{kind}{number}" for kind in "PN" for number in (7, 9, 11, 13)]
+    lines = [f"MN{number} X{index + 1} CLK W{index + 1} VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1"
+             for index, number in enumerate((7, 9, 11, 13))]
+    return edited("dice_latch", "port_gated", lines, drop=drop)
