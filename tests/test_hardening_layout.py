@@ -52,7 +52,7 @@ def box(left, bottom, right, top):
 
 
 def test_distance_of_diagonal_boxes_is_the_corner_distance():
-    # corners 3000 and 4000 dbu apart in x and y, 5000 dbu by hand
+    # corners 3000 and 4000 dbu apart in x and y, so 5000 dbu by Pythagoras
     value, _, _ = spacing.distance(box(0, 0, 1000, 1000), box(4000, 5000, 5000, 6000))
     assert value == pytest.approx(5000.0)
 
