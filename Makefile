@@ -65,18 +65,18 @@ widths: ratio
 	$(PYTHON) -m benches.ratio.widths --ratio build/ratio/$(TYPICAL).json
 
 # lclayout technology file
-lclayout-rules: build/lclayout_rules/verdicts.json
+lclayout-rules: build/lclayout_rules/lclayout_rules.md
 
-build/lclayout_rules/verdicts.json: lctech/rules.py lctech/confirm_rules.py decks/rules/sg13g2_row.toml | venv
-	$(PYTHON) -m lctech.confirm_rules --out build/lclayout_rules --report reports/lclayout_rules.md
+build/lclayout_rules/lclayout_rules.md: lctech/rules.py lctech/confirm_rules.py decks/rules/sg13g2_row.toml | venv
+	$(PYTHON) -m lctech.confirm_rules --out build/lclayout_rules --report build/lclayout_rules/lclayout_rules.md
 
-lclayout: build/lclayout/trial.json
+lclayout: build/lclayout/lclayout.md
 
-build/lclayout/trial.json: lctech/rules.py lctech/sg13g2_tech.py lctech/finish.py lctech/trial.py \
+build/lclayout/lclayout.md: lctech/rules.py lctech/sg13g2_tech.py lctech/finish.py lctech/trial.py \
 		$(foreach cell,$(LCLAYOUT_CELLS),cells/$(cell)/$(cell).cdl cells/$(cell)/$(cell).py) \
 		signoff/lclayout.toml | venv lclayout-env
 	$(MAKE) gds CELL="$(LCLAYOUT_CELLS)"
-	$(PYTHON) -m lctech.trial $(LCLAYOUT_CELLS) --out build/lclayout --report reports/lclayout.md
+	$(PYTHON) -m lctech.trial $(LCLAYOUT_CELLS) --out build/lclayout --report build/lclayout/lclayout.md
 
 # checking decks; the kit's paths stay as $PDK_ROOT in the reports
 decks: template-deck sizing-deck sizing-example hardening-deck
@@ -89,8 +89,6 @@ template-deck: gds
 	$(PYTHON) -m decks.template --gds '$$PDK_ROOT/$(KIT)/gds/sg13g2_stdcell.gds' \
 	  --lef '$$PDK_ROOT/$(KIT)/lef/sg13g2_stdcell.lef' --netlist '$$PDK_ROOT/$(KIT)/cdl/sg13g2_stdcell.cdl' \
 	  --out build/decks/template/sg13g2_stdcell; test $$? -le 1
-	@mkdir -p reports/decks
-	cp build/decks/template/sg13g2_stdcell/template.md reports/decks/template_sg13g2_stdcell.md
 
 # sizing on our schematics and extracted netlists, then on the kit's CDL
 sizing-deck: extract build/ratio/$(TYPICAL).json
@@ -102,14 +100,10 @@ sizing-deck: extract build/ratio/$(TYPICAL).json
 	done
 	$(PYTHON) -m decks.sizing --netlist '$$PDK_ROOT/$(KIT)/cdl/sg13g2_stdcell.cdl' --ratio $(RATIOS) \
 	  --out build/decks/sizing/sg13g2_stdcell; test $$? -le 1
-	@mkdir -p reports/decks
-	cp build/decks/sizing/sg13g2_stdcell/sizing.md reports/decks/sizing_sg13g2_stdcell.md
 
 # worked example of the notes through the sizing calculator
 sizing-example: venv
 	$(PYTHON) -m decks.sizing_example --out build/decks/sizing_example/sizing_worked_example.md
-	@mkdir -p reports/decks
-	cp build/decks/sizing_example/sizing_worked_example.md reports/decks/sizing_worked_example.md
 
 # storage loops and DICE rings of the kit's cells, with roles from its typical Liberty
 hardening-deck: venv
@@ -139,12 +133,23 @@ study: sizing-deck
 	$(PYTHON) -m benches.study.tables --values $(STUDY_RUN)/spec/values.csv --sizing build/decks/sizing \
 	  --config $(CONFIG) --out build/study
 
+# committed reports, copied from the build by hand and never by the build or CI
+REPORTS := \
+  build/study/thresholds.md:reports/study/thresholds.md \
+  build/study/risefall.md:reports/study/risefall.md \
+  build/decks/template/sg13g2_stdcell/template.md:reports/decks/template_sg13g2_stdcell.md \
+  build/decks/sizing/sg13g2_stdcell/sizing.md:reports/decks/sizing_sg13g2_stdcell.md \
+  build/decks/sizing_example/sizing_worked_example.md:reports/decks/sizing_worked_example.md \
+  build/decks/hardening/sg13g2_stdcell/hardening.md:reports/decks/hardening_sg13g2_stdcell.md \
+  build/lclayout_rules/lclayout_rules.md:reports/lclayout_rules.md \
+  build/lclayout/lclayout.md:reports/lclayout.md
+
 reports:
-	@test -n "$$(ls build/study/*.md 2>/dev/null)" || { echo "reports: build/study holds no tables, run make study"; exit 1; }
-	@test -f build/decks/hardening/sg13g2_stdcell/hardening.md || { echo "reports: no hardening report, run make decks"; exit 1; }
+	@for pair in $(REPORTS); do \
+	  test -f $${pair%%:*} || { echo "reports: $${pair%%:*} is missing, run make decks study lclayout-rules lclayout"; exit 1; }; \
+	done
 	@mkdir -p reports/study reports/decks
-	cp build/study/*.md reports/study/
-	cp build/decks/hardening/sg13g2_stdcell/hardening.md reports/decks/hardening_sg13g2_stdcell.md
+	@for pair in $(REPORTS); do echo "cp $${pair%%:*} $${pair#*:}"; cp $${pair%%:*} $${pair#*:}; done
 
 # committed views
 views: lef

@@ -20,7 +20,7 @@ from layout.rules import RuleFileError, rule, rule_path
 from lctech.rules import NOT_EXPRESSED, RULES, values
 
 RUN_DRC = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
-COMMAND = ".venv/bin/python -m lctech.confirm_rules --out build/lclayout_rules --report reports/lclayout_rules.md"
+COMMAND = ".venv/bin/python -m lctech.confirm_rules --out build/lclayout_rules --report build/lclayout_rules/lclayout_rules.md"
 TOP = "lclayout_rules"
 DBU = 0.001
 
@@ -625,14 +625,14 @@ def write_report(path, rules, known, verdicts, run):
     lines = [
         "# lclayout rules against the kit's DRC",
         "",
-        f"Written by `make lclayout-rules` (`{COMMAND}`). Do not edit it by hand.",
+        f"Written by `make lclayout-rules` (`{COMMAND}`) and copied here by `make reports`. Do not edit it by hand.",
         "",
         f"Each rule value that lclayout takes from the kit's {rule_path().name} is drawn in one GDS, once "
         f"exactly at the value and once one {grid_nm() / 1000:g} um grid step past it on the failing side. "
         "Exact-size cuts get two failing structures, one step under and one step over, and an enclosure holds "
         f"its value on three sides of the inner shape. The structures sit on an {PITCH / 1000:g} um pitch, each with "
         "a substrate tie and the shapes that keep it clean in the full deck. The kit's DRC ran once over the "
-        f"GDS with the main and the extra rule sets and took {run['elapsed']:.0f} s. {source_text(run)} "
+        f"GDS with the main and the extra rule sets. {source_text(run)} "
         "The extra rule set, sg13g2_maximal.drc, has its values typed into the deck. A rule is confirmed when "
         "its check fires on the structure past the value and nowhere else, and nothing at all fires on the "
         "structure at the value. "
@@ -725,7 +725,7 @@ def confirm(out, report, script=None, jobs=1, rules=RULES):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Confirm lclayout's rule values with the kit's DRC")
     parser.add_argument("--out", default="build/lclayout_rules")
-    parser.add_argument("--report", default="reports/lclayout_rules.md")
+    parser.add_argument("--report", default="build/lclayout_rules/lclayout_rules.md")
     parser.add_argument("--drc-script", help="the kit's run_drc.py, by default the one under PDK_ROOT")
     # run one job by default. A sheet this small checks faster in one klayout than split over many.
     parser.add_argument("--jobs", type=int, default=1, help="deck parts run at once (run_drc.py --mp)")

@@ -1,8 +1,8 @@
 # lclayout rules against the kit's DRC
 
-Written by `make lclayout-rules` (`.venv/bin/python -m lctech.confirm_rules --out build/lclayout_rules --report reports/lclayout_rules.md`). Do not edit it by hand.
+Written by `make lclayout-rules` (`.venv/bin/python -m lctech.confirm_rules --out build/lclayout_rules --report build/lclayout_rules/lclayout_rules.md`) and copied here by `make reports`. Do not edit it by hand.
 
-Each rule value that lclayout takes from the kit's sg13g2_tech_default.json is drawn in one GDS, once exactly at the value and once one 0.005 um grid step past it on the failing side. Exact-size cuts get two failing structures, one step under and one step over, and an enclosure holds its value on three sides of the inner shape. The structures sit on an 8 um pitch, each with a substrate tie and the shapes that keep it clean in the full deck. The kit's DRC ran once over the GDS with the main and the extra rule sets and took 32 s. The main deck read its values from the kit's sg13g2_tech_mod.json rather than sg13g2_tech_default.json, and the two agree on every rule below. The extra rule set, sg13g2_maximal.drc, has its values typed into the deck. A rule is confirmed when its check fires on the structure past the value and nowhere else, and nothing at all fires on the structure at the value. 25 of 25 rules are confirmed.
+Each rule value that lclayout takes from the kit's sg13g2_tech_default.json is drawn in one GDS, once exactly at the value and once one 0.005 um grid step past it on the failing side. Exact-size cuts get two failing structures, one step under and one step over, and an enclosure holds its value on three sides of the inner shape. The structures sit on an 8 um pitch, each with a substrate tie and the shapes that keep it clean in the full deck. The kit's DRC ran once over the GDS with the main and the extra rule sets. The main deck read its values from the kit's sg13g2_tech_mod.json rather than sg13g2_tech_default.json, and the two agree on every rule below. The extra rule set, sg13g2_maximal.drc, has its values typed into the deck. A rule is confirmed when its check fires on the structure past the value and nowhere else, and nothing at all fires on the structure at the value. 25 of 25 rules are confirmed.
 
 | Rule | Key in the kit's file | Value (um) | lclayout uses it for | At the value | Past the value | Verdict |
 |---|---|---|---|---|---|---|
