@@ -20,9 +20,9 @@ KIT := ihp-sg13g2/libs.ref/sg13g2_stdcell
 export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv lclayout-env gds lef extract ratio widths views decks template-deck sizing-deck sizing-example hardening-deck deck-bench lclayout-rules lclayout lclayout-test study reports test clean
+.PHONY: all venv lclayout-env gds lef extract ratio widths lib verilog views decks template-deck sizing-deck sizing-example hardening-deck deck-bench lclayout-rules lclayout lclayout-test study reports test clean
 
-all: views widths extract decks
+all: views widths extract lib verilog decks
 
 venv: $(VENV)/installed
 
@@ -63,6 +63,20 @@ build/ratio/$(TYPICAL).json: | venv
 
 widths: ratio
 	$(PYTHON) -m benches.ratio.widths --ratio build/ratio/$(TYPICAL).json
+
+# Liberty of every corner from the extracted netlists, and Verilog delays from the typical one
+lib: build/lib/clerva_$(TYPICAL).lib
+
+build/lib/clerva_$(TYPICAL).lib: $(wildcard char/*.py layout/*.py) signoff/clerva.limits.toml \
+		$(foreach cell,$(CELLS),cells/$(cell)/char.toml cells/$(cell)/$(cell).py cells/$(cell)/$(cell).cdl) | venv
+	$(MAKE) lef extract CELL="$(CELLS)"
+	$(TIMER) $(PYTHON) -m char $(CELLS) --out build/lib --runs build/char
+
+verilog: lib
+	for cell in $(CELLS); do \
+	  $(PYTHON) -m char.verilog --liberty build/lib/clerva_$(TYPICAL).lib --cell $$cell \
+	    --verilog cells/$$cell/$$cell.v --out build/verilog/$$cell.v || exit 1; \
+	done
 
 # lclayout technology file
 lclayout-rules: build/lclayout_rules/lclayout_rules.md
@@ -152,11 +166,14 @@ reports:
 	@for pair in $(REPORTS); do echo "cp $${pair%%:*} $${pair#*:}"; cp $${pair%%:*} $${pair#*:}; done
 
 # committed views
-views: lef
+views: lef verilog
 	for cell in $(CELL); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+	@mkdir -p lib
+	cp build/lib/clerva_*.lib lib/
 
 # tests and sign-off
-test: venv lclayout-env lef ratio extract lclayout-rules lclayout study
+test: venv lclayout-env lef ratio extract lib verilog lclayout-rules lclayout study
 	@echo "== pytest"
 	$(TIMER) $(PYTHON) -m pytest tests -q --ignore=tests/lclayout
 	@echo "== pytest in $(LCVENV)"

@@ -443,3 +443,24 @@ The hardening deck could not run on sg13g2_stdcell under the architecture's rule
      - The departure is the narrow rule of B1, written down in doc/plan_amendments.rst, Bus holders, and in the README.
      - The kit run of ``make decks`` and test_kit_library.
 
+Review of the characteriser work order
+--------------------------------------
+
+The shared design review's findings 25 to 29 concern the characteriser, the datasheets, the report repair and dice_latch_1. Finding 27 is the characteriser's and is covered here. The others come with their parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 25 6 20 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - Liberty area was to come from a figure that does not exist yet.
+     - CELL.area_um2 is written only by ``signoff run``, which runs after ``make lib`` on a clean clone.
+     - medium
+     - char/ takes the area from the built LEF's SIZE (width times height).
+     - tests/test_char.py: test_area_from_the_lef_size, and signoff's liberty check, which holds the area of lib/clerva_typ_1p20V_25C.lib and lib/clerva_slow_1p08V_125C.lib to the other views and passes in CI.

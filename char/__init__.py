@@ -1,0 +1,5 @@
+# Cell characteriser
+
+
+class CharError(RuntimeError):
+    pass

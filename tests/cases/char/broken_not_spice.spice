@@ -1,0 +1,1 @@
+{"cell": "broken_not_spice", "ports": ["A", "Y", "VDD", "VSS"]}
