@@ -123,6 +123,17 @@ def test_hand_worked_tables(case, tmp_path):
     assert len([line for line in thresholds if " switching " in line or "all together" in line]) == 12
 
 
+def test_corner_repeated_to_add_its_liberty(case, tmp_path):
+    # a [[corner]] of a locked name in the configuration adds its lib and is no second corner
+    text = (case / "config.toml").read_text()
+    (case / "config.toml").write_text(text + f'\n[[corner]]\nname = "{TYPICAL}"\nlib = ["lib/typical.lib"]\n')
+    result = run_tables(case, tmp_path / "out")
+    assert result.returncode == 0, result.stderr
+    thresholds = table_lines(pages(tmp_path / "out")["thresholds.md"])
+    print("threshold rows with a corner repeated:", len(thresholds))
+    assert len([line for line in thresholds if " switching " in line or "all together" in line]) == 12
+
+
 def test_pages_name_their_run_and_sources(case, tmp_path):
     assert run_tables(case, tmp_path / "out").returncode == 0
     for name, text in pages(tmp_path / "out").items():

@@ -193,6 +193,9 @@ def read_config(path):
     if not corners or not all(isinstance(corner, str) and corner for corner in corners):
         raise StudyError(f"{path} and its includes name no corners")
 
+    # a [[corner]] of the same name in another file adds keys to it, such as its Liberty
+    corners = list(dict.fromkeys(corners))
+
     # keep the rows that name a figure
     for entry, source in entries:
         figure = entry.get("figure", "")
