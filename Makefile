@@ -20,7 +20,7 @@ KIT := ihp-sg13g2/libs.ref/sg13g2_stdcell
 export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv lclayout-env gds lef extract ratio widths lib verilog views decks template-deck sizing-deck sizing-example hardening-deck deck-bench lclayout-rules lclayout lclayout-test study reports test clean
+.PHONY: all venv lclayout-env gds lef extract ratio widths lib verilog kitref datasheet views decks template-deck sizing-deck sizing-example hardening-deck deck-bench lclayout-rules lclayout lclayout-test study reports test clean
 
 all: views widths extract lib verilog decks
 
@@ -64,18 +64,38 @@ build/ratio/$(TYPICAL).json: | venv
 widths: ratio
 	$(PYTHON) -m benches.ratio.widths --ratio build/ratio/$(TYPICAL).json
 
-# Liberty of every corner from the extracted netlists, and Verilog delays from the typical one
+# Liberty of every corner from the extracted netlists, and Verilog delays from the typical one.
+# The kit's 7 x 7 grid gains the index points that signoff's between-point check needs (README, Characterisation).
+GRID := --slews 0.2517,0.4851 --loads 0.0066,0.0122
+KITREF_CELLS := sg13g2_nand3_1 sg13g2_nor3_1
+
 lib: build/lib/clerva_$(TYPICAL).lib
 
 build/lib/clerva_$(TYPICAL).lib: $(wildcard char/*.py layout/*.py) signoff/clerva.limits.toml \
 		$(foreach cell,$(CELLS),cells/$(cell)/char.toml cells/$(cell)/$(cell).py cells/$(cell)/$(cell).cdl) | venv
 	$(MAKE) lef extract CELL="$(CELLS)"
-	$(TIMER) $(PYTHON) -m char $(CELLS) --out build/lib --runs build/char
+	$(TIMER) $(PYTHON) -m char $(CELLS) $(GRID) --out build/lib --runs build/char
 
 verilog: lib
 	for cell in $(CELLS); do \
 	  $(PYTHON) -m char.verilog --liberty build/lib/clerva_$(TYPICAL).lib --cell $$cell \
-	    --verilog cells/$$cell/$$cell.v --out build/verilog/$$cell.v || exit 1; \
+	    --verilog cells/$$cell/$$cell.v --out build/verilog/$$cell.v --slew-index 1 --load-index 3 || exit 1; \
+	done
+
+# the kit counterparts through the same characteriser, judged by signoff/kitref.toml
+kitref: build/kitref/kitref_$(TYPICAL).lib
+
+build/kitref/kitref_$(TYPICAL).lib: $(wildcard char/*.py char/kitref/*.toml) signoff/clerva.limits.toml | venv
+	$(SIGNOFF) extract $(CONFIG) $(KITREF_CELLS)
+	$(TIMER) $(PYTHON) -m char $(KITREF_CELLS) $(GRID) --description 'char/kitref/{cell}.toml' \
+	  --lef '$(PDK_ROOT)/$(KIT)/lef/sg13g2_stdcell.lef' --library 'kitref_{corner}' --out build/kitref --runs build/char
+
+# one-page datasheets against the kit counterpart named in each cell's policy
+datasheet: lib kitref gds sizing-deck
+	for cell in $(CELLS); do \
+	  counterpart=$$(sed -n 's/^counterpart *= *"\(.*\)"/\1/p' cells/$$cell/policy.toml); \
+	  $(PYTHON) -m char.datasheet $$cell --counterpart $$counterpart --liberty 'build/lib/clerva_{corner}.lib' \
+	    --out build/datasheet || exit 1; \
 	done
 
 # lclayout technology file
@@ -166,20 +186,23 @@ reports:
 	@for pair in $(REPORTS); do echo "cp $${pair%%:*} $${pair#*:}"; cp $${pair%%:*} $${pair#*:}; done
 
 # committed views
-views: lef verilog
+views: lef verilog datasheet
 	for cell in $(CELL); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+	for cell in $(CELLS); do cp build/datasheet/$$cell/datasheet.md build/datasheet/$$cell/$$cell.png cells/$$cell/; done
 	@mkdir -p lib
 	cp build/lib/clerva_*.lib lib/
 
 # tests and sign-off
-test: venv lclayout-env lef ratio extract lib verilog lclayout-rules lclayout study
+test: venv lclayout-env lef ratio extract lib verilog kitref datasheet lclayout-rules lclayout study
 	@echo "== pytest"
 	$(TIMER) $(PYTHON) -m pytest tests -q --ignore=tests/lclayout
 	@echo "== pytest in $(LCVENV)"
 	$(MAKE) lclayout-test
 	@echo "== signoff run"
 	$(TIMER) $(SIGNOFF) run $(CONFIG)
+	@echo "== signoff run, kit counterparts"
+	$(TIMER) $(SIGNOFF) run signoff/kitref.toml
 
 clean:
 	rm -rf build

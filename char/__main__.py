@@ -20,6 +20,7 @@ DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
 LIBRARY = "clerva_{corner}"
 SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.MULTILINE)
+MACRO = re.compile(r"^\s*MACRO\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", re.MULTILINE | re.DOTALL)
 
 
 def kit_liberty(corner):
@@ -51,10 +52,24 @@ def lef_area(path, cell):
         text = Path(path).read_text()
     except OSError as error:
         raise CharError(f"LEF of {cell} cannot be read: {error}; run make lef") from error
-    match = SIZE.search(text)
+    # take the SIZE of the cell's own MACRO, since a library LEF holds many
+    bodies = [body for name, body in MACRO.findall(text) if name == cell]
+    if len(bodies) != 1:
+        raise CharError(f"LEF {path} has {len(bodies)} MACRO {cell}, not one")
+    match = SIZE.search(bodies[0])
     if not match:
-        raise CharError(f"LEF {path} has no SIZE line")
+        raise CharError(f"LEF {path} has no SIZE line in MACRO {cell}")
     return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+def numbers(text, what):
+    try:
+        values = [float(word) for word in text.split(",") if word.strip()]
+    except ValueError:
+        raise CharError(f"the added {what} points {text!r} are not numbers") from None
+    if any(value <= 0 for value in values):
+        raise CharError(f"an added {what} point is not positive: {text}")
+    return values
 
 
 def characterise(cell, corner, runs, slews, loads, area):
@@ -88,6 +103,9 @@ def main(argv=None):
     parser.add_argument("--lef", default="build/lef/{cell}.lef", help="LEF of each cell, for its area")
     parser.add_argument("--corners", help="comma-separated corners (default: every corner of the limits file)")
     parser.add_argument("--limits", default=str(LIMITS), help="limits file that names the corners")
+    parser.add_argument("--slews", default="", help="comma-separated input transitions (ns) added to the kit's index")
+    parser.add_argument("--loads", default="", help="comma-separated loads (pF) added to the kit's index")
+    parser.add_argument("--library", default=LIBRARY, help="name of each corner's library (default: clerva_{corner})")
     parser.add_argument("--out", default="build/lib", help="folder of the Liberty files")
     parser.add_argument("--runs", default="build/char", help="folder of the ngspice runs")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
@@ -110,6 +128,7 @@ def main(argv=None):
         except RatioError as error:
             raise CharError(str(error)) from error
 
+        added_slews, added_loads = numbers(arguments.slews, "slew"), numbers(arguments.loads, "load")
         total_runs, total_cpu = 0, 0.0
         for table in corners:
             if table["name"] not in wanted:
@@ -117,6 +136,8 @@ def main(argv=None):
             corner = Corner(table["name"], table["process"], table["vdd"], table["temp"], model)
             source = kit_liberty(corner.name)
             slews, loads = template_index(source, DELAY_TEMPLATE)
+            slews = sorted(set(slews) | set(added_slews))
+            loads = sorted(set(loads) | set(added_loads))
             cells = []
             for name in arguments.cells:
                 cell = read_cell(name, arguments.netlist.format(cell=name), arguments.description.format(cell=name))
@@ -128,13 +149,14 @@ def main(argv=None):
                 total_runs += runs.count
                 total_cpu += runs.cpu_s
             data = {
-                "name": LIBRARY.format(corner=corner.name),
+                "name": arguments.library.format(corner=corner.name),
                 "kit_liberty": str(source),
                 "vdd": corner.vdd,
                 "temperature": corner.temp,
                 "process": 1,
                 "delay_template": DELAY_TEMPLATE,
                 "power_template": POWER_TEMPLATE,
+                "extra_index": {"index_1": added_slews, "index_2": added_loads},
                 "cells": cells,
             }
             path = Path(arguments.out) / f"{data['name']}.lib"

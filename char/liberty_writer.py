@@ -94,6 +94,21 @@ def kit_template(kit, kind, name, kit_path):
     return template
 
 
+def extended_template(template, prefix, extra):
+    """The kit's template with added index points, renamed after its new size."""
+    if not extra or not any(extra.values()):
+        return template
+    values = index_values(template)
+    for position, key in enumerate(("index_1", "index_2")):
+        added = [number(value, f"{key} point") for value in extra.get(key, [])]
+        values[position] = sorted(set(values[position]) | set(added))
+        template.attributes = [attribute for attribute in template.attributes if attribute.name != key]
+    template.args = [f"{prefix}_{len(values[0])}x{len(values[1])}"]
+    for position, key in enumerate(("index_1", "index_2")):
+        template.attributes.append(Attribute(key, [EscapedString(", ".join(text(value) for value in values[position]))]))
+    return template
+
+
 def index_values(template):
     values = []
     for index in ("index_1", "index_2"):
@@ -212,8 +227,11 @@ def cell_group(cell, delay_template, power_template):
 def build_library(data):
     kit_path = data["kit_liberty"]
     kit = read_kit_header(kit_path)
-    delay_template = kit_template(kit, "lu_table_template", data["delay_template"], kit_path)
-    power_template = kit_template(kit, "power_lut_template", data["power_template"], kit_path)
+    extra = data.get("extra_index")
+    delay_template = extended_template(kit_template(kit, "lu_table_template", data["delay_template"], kit_path),
+                                       "clerva_delay", extra)
+    power_template = extended_template(kit_template(kit, "power_lut_template", data["power_template"], kit_path),
+                                       "clerva_power", extra)
     name = data["name"]
 
     # Copy the kit header

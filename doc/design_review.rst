@@ -446,7 +446,7 @@ The hardening deck could not run on sg13g2_stdcell under the architecture's rule
 Review of the characteriser work order
 --------------------------------------
 
-The shared design review's findings 25 to 29 concern the characteriser, the datasheets, the report repair and dice_latch_1. Finding 27 is the characteriser's and is covered here. The others come with their parts.
+The shared design review's findings 25 to 29 concern the characteriser, the datasheets, the report repair and dice_latch_1. Findings 26, 27 and 29 concern the characteriser and the datasheets and are covered here. Findings 25 and 28 come with dice_latch_1.
 
 .. list-table::
    :header-rows: 1
@@ -464,3 +464,15 @@ The shared design review's findings 25 to 29 concern the characteriser, the data
      - medium
      - char/ takes the area from the built LEF's SIZE (width times height).
      - tests/test_char.py: test_area_from_the_lef_size, and signoff's liberty check, which holds the area of lib/clerva_typ_1p20V_25C.lib and lib/clerva_slow_1p08V_125C.lib to the other views and passes in CI.
+   * - 26
+     - The ours-to-kit delay check compared different loads and could not see a swapped edge.
+     - Our NAND3 into four of its own copies against the kit's into four of its own gave a worst-edge ratio of 0.829, and both into four kit cells 0.946, 14 % apart on correct code. max(rise, fall) does not change when rise and fall are exchanged, while the per-edge ratios are 1.40 and 0.906.
+     - medium
+     - Both cells are taken at the same load, four times the kit counterpart's mean input capacitance, and the rise and fall ratios are given each on its own (char/datasheet.py).
+     - tests/test_kitref.py: test_ours_to_kit_ratios_against_a_second_simulation (one ngspice deck drives both cells into four copies of the kit counterpart; rise and fall ratios each within 10 %, and they differ by more than 30 %, so a swap fails), and tests/test_char_datasheet.py, whose ratio case has a rise ratio of 2.0 and a fall ratio of 0.5.
+   * - 29
+     - Added grid points were asked for on a comparison that kind cells do not make.
+     - The between-points comparison of the arcs check is made for kind models only, so signoff/clerva.toml could never show where points are needed.
+     - low
+     - The points were found with signoff/kitref.toml (kind models) on the kit counterparts and added to both libraries: input transitions 0.2517 and 0.4851 ns and loads 0.0066 and 0.0122 pF.
+     - `signoff run signoff/kitref.toml` in `make test` and CI: arcs 128 of 128 with the added points, against 123 of 128 on the kit's 7 x 7 grid.

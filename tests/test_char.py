@@ -60,15 +60,15 @@ def environment(**changes):
     return kept | changes
 
 
-def write_lef(folder):
+def write_lef(folder, cells):
     path = folder / "cell.lef"
-    path.write_text("MACRO cell\n  SIZE 1.0 BY 3.78 ;\nEND cell\n")
+    path.write_text("".join(f"MACRO {cell}\n  SIZE 1.0 BY 3.78 ;\nEND {cell}\n" for cell in cells))
     return path
 
 
 def characterise(cells, folder, netlist, description, env=None):
     command = [sys.executable, "-m", "char", *cells,
-               "--netlist", str(netlist), "--description", str(description), "--lef", str(write_lef(folder)),
+               "--netlist", str(netlist), "--description", str(description), "--lef", str(write_lef(folder, cells)),
                "--out", str(folder / "lib"), "--runs", str(folder / "runs"), "--corners", TYPICAL, "-j", str(JOBS)]
     print("running python -m char", " ".join(command[3:]), flush=True)
     result = subprocess.run(command, cwd=ROOT, env=env or environment(), capture_output=True, text=True)
@@ -213,7 +213,7 @@ def test_area_from_the_lef_size(tmp_path):
     print("area of a 2.40 x 3.78 um LEF:", lef_area(lef, "cell"))
     assert lef_area(lef, "cell") == pytest.approx(9.072)
     lef.write_text("MACRO cell\n  CLASS CORE ;\nEND cell\n")
-    with pytest.raises(CharError, match="no SIZE line"):
+    with pytest.raises(CharError, match="no SIZE line in MACRO cell"):
         lef_area(lef, "cell")
     with pytest.raises(CharError, match="cannot be read"):
         lef_area(tmp_path / "missing.lef", "cell")
