@@ -1,6 +1,8 @@
 # Clerva SG13G2 cell library
 
-CELLS := nand3_sym_1 nor3_sym_1
+GATES := nand3_sym_1 nor3_sym_1
+LATCHES := dice_latch_1
+CELLS := $(GATES) $(LATCHES)
 CELL ?= $(CELLS)
 LCLAYOUT_CELLS := nand3_sym_1 nor3_sym_1
 TYPICAL := typ_1p20V_25C
@@ -72,12 +74,12 @@ KITREF_CELLS := sg13g2_nand3_1 sg13g2_nor3_1
 lib: build/lib/clerva_$(TYPICAL).lib
 
 build/lib/clerva_$(TYPICAL).lib: $(wildcard char/*.py layout/*.py) signoff/clerva.limits.toml \
-		$(foreach cell,$(CELLS),cells/$(cell)/char.toml cells/$(cell)/$(cell).py cells/$(cell)/$(cell).cdl) | venv
-	$(MAKE) lef extract CELL="$(CELLS)"
-	$(TIMER) $(PYTHON) -m char $(CELLS) $(GRID) --out build/lib --runs build/char
+		$(foreach cell,$(GATES),cells/$(cell)/char.toml cells/$(cell)/$(cell).py cells/$(cell)/$(cell).cdl) | venv
+	$(MAKE) lef extract CELL="$(GATES)"
+	$(TIMER) $(PYTHON) -m char $(GATES) $(GRID) --out build/lib --runs build/char
 
 verilog: lib
-	for cell in $(CELLS); do \
+	for cell in $(GATES); do \
 	  $(PYTHON) -m char.verilog --liberty build/lib/clerva_$(TYPICAL).lib --cell $$cell \
 	    --verilog cells/$$cell/$$cell.v --out build/verilog/$$cell.v --slew-index 1 --load-index 3 || exit 1; \
 	done
@@ -92,7 +94,7 @@ build/kitref/kitref_$(TYPICAL).lib: $(wildcard char/*.py char/kitref/*.toml) sig
 
 # one-page datasheets against the kit counterpart named in each cell's policy
 datasheet: lib kitref gds sizing-deck
-	for cell in $(CELLS); do \
+	for cell in $(GATES); do \
 	  counterpart=$$(sed -n 's/^counterpart *= *"\(.*\)"/\1/p' cells/$$cell/policy.toml); \
 	  $(PYTHON) -m char.datasheet $$cell --counterpart $$counterpart --liberty 'build/lib/clerva_{corner}.lib' \
 	    --out build/datasheet || exit 1; \
@@ -126,7 +128,7 @@ template-deck: gds
 
 # sizing on our schematics and extracted netlists, then on the kit's CDL
 sizing-deck: extract build/ratio/$(TYPICAL).json
-	for cell in $(CELL); do \
+	for cell in $(filter $(GATES),$(CELL)); do \
 	  $(PYTHON) -m decks.sizing --netlist cells/$$cell/$$cell.cdl --cells $$cell --ratio $(RATIOS) \
 	    --policy cells/$$cell/policy.toml --out build/decks/sizing/$$cell || exit 1; \
 	  $(PYTHON) -m decks.sizing --netlist build/extracted/$$cell.spice --cells $$cell --ratio $(RATIOS) \
@@ -140,11 +142,15 @@ sizing-example: venv
 	$(PYTHON) -m decks.sizing_example --out build/decks/sizing_example/sizing_worked_example.md
 
 # storage loops and DICE rings of the kit's cells, with roles from its typical Liberty
-hardening-deck: venv
+hardening-deck: gds
 	$(TIMER) $(PYTHON) -m decks.hardening --netlist '$$PDK_ROOT/$(KIT)/cdl/sg13g2_stdcell.cdl' \
 	  --liberty '$$PDK_ROOT/$(KIT)/lib/sg13g2_stdcell_$(TYPICAL).lib' \
 	  --gds '$$PDK_ROOT/$(KIT)/gds/sg13g2_stdcell.gds' \
 	  --out build/decks/hardening/sg13g2_stdcell; test $$? -le 1
+	for cell in $(LATCHES); do \
+	  $(TIMER) $(PYTHON) -m decks.hardening --netlist cells/$$cell/$$cell.cdl --controls CLK \
+	    --gds build/gds/$$cell.gds --cells $$cell --out build/decks/hardening/$$cell || exit 1; \
+	done
 
 # deck against the kit's DRC on the same GDS, timed one after the other
 deck-bench: venv
@@ -175,6 +181,7 @@ REPORTS := \
   build/decks/sizing/sg13g2_stdcell/sizing.md:reports/decks/sizing_sg13g2_stdcell.md \
   build/decks/sizing_example/sizing_worked_example.md:reports/decks/sizing_worked_example.md \
   build/decks/hardening/sg13g2_stdcell/hardening.md:reports/decks/hardening_sg13g2_stdcell.md \
+  build/decks/hardening/dice_latch_1/hardening.md:reports/decks/hardening_dice_latch_1.md \
   build/lclayout_rules/lclayout_rules.md:reports/lclayout_rules.md \
   build/lclayout/lclayout.md:reports/lclayout.md
 
@@ -188,8 +195,8 @@ reports:
 # committed views
 views: lef verilog datasheet
 	for cell in $(CELL); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
-	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
-	for cell in $(CELLS); do cp build/datasheet/$$cell/datasheet.md build/datasheet/$$cell/$$cell.png cells/$$cell/; done
+	for cell in $(GATES); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+	for cell in $(GATES); do cp build/datasheet/$$cell/datasheet.md build/datasheet/$$cell/$$cell.png cells/$$cell/; done
 	@mkdir -p lib
 	cp build/lib/clerva_*.lib lib/
 

@@ -446,7 +446,7 @@ The hardening deck could not run on sg13g2_stdcell under the architecture's rule
 Review of the characteriser work order
 --------------------------------------
 
-The shared design review's findings 25 to 29 concern the characteriser, the datasheets, the report repair and dice_latch_1. Findings 26, 27 and 29 concern the characteriser and the datasheets and are covered here. Findings 25 and 28 come with dice_latch_1.
+The shared design review's findings 25 to 29 concern the characteriser, the datasheets, the report repair and dice_latch_1, and every one is covered here.
 
 .. list-table::
    :header-rows: 1
@@ -476,3 +476,15 @@ The shared design review's findings 25 to 29 concern the characteriser, the data
      - low
      - The points were found with signoff/kitref.toml (kind models) on the kit counterparts and added to both libraries: input transitions 0.2517 and 0.4851 ns and loads 0.0066 and 0.0122 pF.
      - `signoff run signoff/kitref.toml` in `make test` and CI: arcs 128 of 128 with the added points, against 123 of 128 on the kit's 7 x 7 grid.
+   * - 25
+     - Inner-node labels would stop the LEF and fail the template row.
+     - Labels X1 to X4 and CLK_B1 to CLK_BB2 on the pin label layer (8/25): the LEF writer stops on a label with no pin shape, and one such label on a copy of nand3_sym_1 took the template bench from 0 to 1 finding.
+     - high
+     - Inner nets are labelled with text on Metal1's drawing layer (8/0) by the builder's net_label call, which refuses a point off Metal1.
+     - signoff's lef check and template_findings_dice_latch_1 (0 findings) on dice_latch_1, `signoff extract` keeping the eight names in build/extracted/dice_latch_1.spice, and tests/test_builder_latch.py on the labels' layers.
+   * - 28
+     - The second measurement of pair spacing repeated the deck's choice of pair.
+     - A test that re-measures "the two diffusions the deck names" passes when the deck picked the wrong pair, for example the unlimited p+ of X(i) with the n+ of X(i-1).
+     - medium
+     - The test takes every diffusion of X1 to X4 from the layout script's own storage list, forms the three kinds of pair itself and compares both the pairs at the least distance and the distance.
+     - tests/test_dice_latch_pairs.py: test_least_pair_against_the_deck (3.025 um, the same four same-value pairs as the deck) and test_comparison_catches_a_wrong_pair_and_a_wrong_distance.

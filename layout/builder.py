@@ -229,6 +229,21 @@ class Cell:
         top = max(stack.y + stack.width for stack in stacks)
         return snap(bottom - overhang), snap(top + overhang)
 
+    def step_activ(self, edges, heights, y, align="bottom"):
+        """Activ strip whose height changes at each inner x of `edges`.
+
+        `y` is the shared edge: the bottom for an NMOS strip, the top for a PMOS one.
+        """
+        if len(edges) != len(heights) + 1:
+            raise LayoutError(f"{self.name}: {len(heights)} heights need {len(heights) + 1} edges")
+        if align not in ("bottom", "top"):
+            raise LayoutError(f"{self.name}: align must be bottom or top, not {align}")
+        for left, right, height in zip(edges, edges[1:], heights):
+            if height < rule("Act_a"):
+                raise LayoutError(f"{self.name}: Activ height {height} um is under Act_a")
+            bottom, top = (y, snap(y + height)) if align == "bottom" else (snap(y - height), y)
+            self.rect(layers.ACTIV, left, bottom, right, top)
+
     # Wiring
 
     def contact_pad(self, x, y, upright=True):
@@ -294,6 +309,55 @@ class Cell:
         top = snap(math.ceil(top / grid() - 1e-9) * grid())
         self.pin(net, x1, y1, x2, top, label_at=(x, y))
         return x1, y1, x2, top
+
+    def wire(self, pair, points, width=None):
+        """Manhattan wire through `points`; every point gets a square end of half the width."""
+        width = rule("M1_a") if width is None else width
+        half = width / 2
+        if len(points) < 2:
+            raise LayoutError(f"{self.name}: a wire needs two points, got {points}")
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            if x1 != x2 and y1 != y2:
+                raise LayoutError(f"{self.name}: wire from {x1},{y1} to {x2},{y2} is not Manhattan")
+            self.rect(pair, snap(min(x1, x2) - half), snap(min(y1, y2) - half),
+                      snap(max(x1, x2) + half), snap(max(y1, y2) + half))
+
+    def via1_stack(self, x, y, upright=True, metal2_upright=None):
+        """Via1 with its Metal1 and Metal2 pads; each pad has its endcaps up and down, or sideways.
+
+        The Metal2 pad follows the Metal1 one unless `metal2_upright` says otherwise.
+        """
+        half = rule("V1_a") / 2
+        m1_side, m1_cap = half + rule("V1_c"), half + rule("V1_c1")
+        # The rule file has no Metal2 endcap entry, so V1_c1 (the same 0.05 um) stands in for M2.c1.
+        m2_side, m2_cap = half + rule("Mn_c"), half + rule("V1_c1")
+        metal2_upright = upright if metal2_upright is None else metal2_upright
+        for pair, side, cap, standing in ((layers.METAL1, m1_side, m1_cap, upright),
+                                          (layers.METAL2, m2_side, m2_cap, metal2_upright)):
+            half_x, half_y = (side, cap) if standing else (cap, side)
+            self.rect(pair, snap(x - half_x), snap(y - half_y), snap(x + half_x), snap(y + half_y))
+        self.via1(x, y)
+
+    def metal2_track(self, x1, x2, y):
+        """Horizontal Metal2 between two Via1 centres, with the endcap past each via (M2.c1, as in via1_stack)."""
+        cap = rule("V1_a") / 2 + rule("V1_c1")
+        half = rule("Mn_a") / 2
+        left, right = sorted((x1, x2))
+        return self.rect(layers.METAL2, snap(left - cap), snap(y - half), snap(right + cap), snap(y + half))
+
+    def poly_bus(self, x1, x2, bottom):
+        """Horizontal GatPoly line one gate length high, joining the gates that reach it."""
+        return self.rect(layers.GATPOLY, x1, bottom, x2, snap(bottom + rule("Gat_a")))
+
+    def net_label(self, net, x, y):
+        """Name an inner net with text on Metal1's drawing layer, at a point on its metal.
+
+        Pin labels stay on the label layer; these never become LEF pins.
+        """
+        point = db.Point(to_dbu(x), to_dbu(y))
+        if not any(polygon.inside(point) for polygon in self.region(layers.METAL1).each()):
+            raise LayoutError(f"{self.name}: label {net} at {x},{y} is not on Metal1")
+        self.label(layers.METAL1, net, x, y)
 
     # Track points
 
