@@ -110,7 +110,7 @@ lclayout: build/lclayout/lclayout.md
 
 build/lclayout/lclayout.md: lctech/rules.py lctech/sg13g2_tech.py lctech/finish.py lctech/trial.py \
 		$(foreach cell,$(LCLAYOUT_CELLS),cells/$(cell)/$(cell).cdl cells/$(cell)/$(cell).py) \
-		signoff/lclayout.toml | venv lclayout-env
+		signoff/lclayout.toml decks/template.py decks/common.py decks/rules/sg13g2_row.toml | venv lclayout-env
 	$(MAKE) gds CELL="$(LCLAYOUT_CELLS)"
 	$(PYTHON) -m lctech.trial $(LCLAYOUT_CELLS) --out build/lclayout --report build/lclayout/lclayout.md
 

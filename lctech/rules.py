@@ -24,28 +24,32 @@ class Rule:
 # are the names under which the kit's DRC reports each rule.
 RULES = (
     Rule("Act_a", "Act.a", "width", ("Activ",), "activ", "minimum_gate_width_nfet, minimum_gate_width_pfet"),
-    Rule("Act_b", "Act.b", "space", ("Activ",), "activ", "min_spacing and minimum_notch of the diffusions"),
+    Rule("Act_b", "Act.b", "space", ("Activ",), "activ",
+         "min_spacing and minimum_notch of the diffusions, transistor_offset_y clear of the tap strips"),
     Rule("Gat_a", "Gat.a", "width", ("GatPoly",), "gatpoly", "gate_length, minimum_width of poly"),
     Rule("Gat_b", "Gat.b", "space", ("GatPoly",), "gatpoly", "min_spacing and minimum_notch of poly"),
     Rule("Gat_c", "Gat.c", "extension", ("GatPoly", "Activ"), "gatpoly", "gate_extension"),
     Rule("Gat_d", "Gat.d", "space", ("GatPoly", "Activ"), "gatpoly", "min_spacing of poly to the diffusions"),
     Rule("pSD_i", "pSD.i", "enclosure", ("pSD", "PFET gate"), "psd", "transistor_offset_y, PMOS gates inside the row's pSD"),
     Rule("pSD_j", "pSD.j", "space", ("pSD", "NFET gate"), "psd", "transistor_offset_y, NMOS gates clear of the tap's pSD"),
-    Rule("Cnt_a", "Cnt.a", "size", ("Cont",), "cont", "via_size of the contacts"),
+    Rule("Cnt_a", "Cnt.a", "size", ("Cont",), "cont", "via_size of the contacts, transistor_offset_y"),
     Rule("Cnt_b", "Cnt.b", "space", ("Cont",), "cont", "min_spacing between contacts"),
-    Rule("Cnt_c", "Cnt.c", "enclosure", ("Activ", "Cont"), "cont", "minimum_enclosure of diffusion contacts"),
+    Rule("Cnt_c", "Cnt.c", "enclosure", ("Activ", "Cont"), "cont",
+         "minimum_enclosure of diffusion contacts, transistor_offset_y"),
     Rule("Cnt_d", "Cnt.d", "enclosure", ("GatPoly", "Cont"), "cont", "minimum_enclosure of poly contacts"),
     Rule("Cnt_e", "Cnt.e", "space", ("Cont", "Activ"), "cont", "min_spacing of poly contacts to the diffusions"),
     Rule("Cnt_f", "Cnt.f", "space", ("Cont", "GatPoly"), "cont", "min_spacing of diffusion contacts to poly"),
-    Rule("M1_a", "M1.a", "width", ("Metal1",), "metal1", "minimum_width and wire_width of Metal1"),
-    Rule("M1_b", "M1.b", "space", ("Metal1",), "metal1", "min_spacing and minimum_notch of Metal1, half of it to the side edges"),
+    Rule("M1_a", "M1.a", "width", ("Metal1",), "metal1", "minimum_width and wire_width of Metal1, transistor_offset_y"),
+    Rule("M1_b", "M1.b", "space", ("Metal1",), "metal1",
+         "minimum_notch of Metal1, half of it to the side edges, and min_spacing with the pad's excess over the wire"),
     Rule("M1_c1", "M1.c1", "enclosure", ("Metal1", "Cont"), "metal1", "minimum_enclosure of contacts by Metal1"),
     Rule("M1_d", "M1.d", "area", ("Metal1",), "metal1", "min_area of Metal1"),
     Rule("V1_a", "V1.a", "size", ("Via1",), "via1", "via_size of Via1"),
     Rule("V1_b", "V1.b", "space", ("Via1",), "via1", "min_spacing between Via1 cuts"),
     Rule("V1_c1", "V1.c1", "enclosure", ("Metal1", "Via1"), "via1", "minimum_enclosure of Via1 by Metal1"),
     Rule("Mn_a", "M2.a", "width", ("Metal2",), "metal2", "minimum_width and wire_width of Metal2"),
-    Rule("Mn_b", "M2.b", "space", ("Metal2",), "metal2", "min_spacing and minimum_notch of Metal2"),
+    Rule("Mn_b", "M2.b", "space", ("Metal2",), "metal2",
+         "minimum_notch of Metal2 and min_spacing with the pad's excess over the wire"),
     Rule("V1_c1", "M2.c1", "enclosure", ("Metal2", "Via1"), "metal2",
          "minimum_enclosure of Via1 by Metal2; the kit's rule file has no key for M2.c1, so the Metal1 endcap V1_c1 stands in"),
     Rule("Mn_d", "M2.d", "area", ("Metal2",), "metal2", "min_area of Metal2"),
@@ -69,8 +73,9 @@ NOT_EXPRESSED = (
                      "instead"),
     ("pSD.c", "pSD_c", "lclayout draws no pSD; the finishing step draws the row template's pSD, and "
                        "transistor_offset_y keeps gates inside it"),
-    ("pSD.d", "pSD_d", "lclayout draws no pSD and widens a narrow diffusion around its contact without regard to the "
-                       "substrate tap's pSD; drawn by klayout.db instead where that happens"),
+    ("pSD.d", "pSD_d", "lclayout draws no pSD and widens a narrow diffusion around its contact; transistor_offset_y "
+                       "keeps that contact Act_b plus its enclosure above the tap strip, which in this row also clears "
+                       "the tap's pSD by pSD_d, and the kit's DRC run on the finished cell judges it"),
     ("M2.c1", None, "the kit's rule file has no key for the Metal2 endcap over Via1; the Metal1 endcap V1_c1 stands "
                     "in, and the confirmation run tests the deck's M2.c1 at that value"),
 )

@@ -60,17 +60,65 @@ grid_offset_x = setting["grid_offset_x"]
 grid_offset_y = (unit_cell_height % (2 * routing_grid_pitch_y)) // 2
 grid_ys = list(range(grid_offset_y, unit_cell_height, routing_grid_pitch_y))
 
-# Keep gates inside the row's pSD (PMOS) and clear of the substrate tap's pSD (NMOS)
-transistor_offset_y = max(
-    row["substrate_psd_top"] + rule["pSD_j"],
-    unit_cell_height - row["pmos_psd_top"] + rule["pSD_i"],
-)
-
 # Transistors
 gate_length = rule["Gat_a"]
 gate_extension = rule["Gat_c"]
 minimum_gate_width_nfet = rule["Act_a"]
 minimum_gate_width_pfet = rule["Act_a"]
+
+# Widths and cuts
+minimum_width = {
+    l_poly: rule["Gat_a"],
+    l_metal1: rule["M1_a"],
+    l_metal2: rule["Mn_a"],
+}
+wire_width = dict(minimum_width)
+wire_width_horizontal = dict(wire_width)
+minimum_pin_width = rule["M1_a"]
+via_size = {
+    l_poly_contact: rule["Cnt_a"],
+    l_pdiff_contact: rule["Cnt_a"],
+    l_ndiff_contact: rule["Cnt_a"],
+    l_via1: rule["V1_a"],
+}
+
+
+# Size the pads over cuts
+# lclayout has one enclosure per pair, so Metal1 takes the endcap value on every side. Its
+# minimum-area cleaner cannot move Metal1, so a pad over a lone cut is made square at the
+# layer's minimum area instead.
+def pad_enclosure(cut, endcap, area):
+    side = math.isqrt(area - 1) + 1
+    step = kit.grid()
+    return max(endcap, -(-(side - cut) // (2 * step)) * step)
+
+
+contact_pad = pad_enclosure(rule["Cnt_a"], rule["M1_c1"], rule["M1_d"])
+via_pad_metal1 = pad_enclosure(rule["V1_a"], rule["V1_c1"], rule["M1_d"])
+via_pad_metal2 = pad_enclosure(rule["V1_a"], rule["V1_c1"], rule["Mn_d"])
+pad_metal1 = max(rule["Cnt_a"] + 2 * contact_pad, rule["V1_a"] + 2 * via_pad_metal1)
+pad_metal2 = rule["V1_a"] + 2 * via_pad_metal2
+
+# Space the metals for their pads
+# The router spaces nodes by the wire width, but a node over a cut becomes a wider pad, so the
+# pad's excess is added to the rule. Spacing the cut layers instead drops the contacts at the
+# cell edge and splits the routing graph.
+metal1_spacing = rule["M1_b"] + max(0, pad_metal1 - wire_width[l_metal1])
+metal2_spacing = rule["Mn_b"] + max(0, pad_metal2 - wire_width[l_metal2])
+
+# Place the transistors
+# A rail track node blocks every Metal1 node within wire width plus metal1_spacing, edge
+# included, so the nearest diffusion contact must sit one grid step beyond it. A narrow
+# diffusion is widened around its contact, so that contact also keeps Act_b from the tap strips.
+contact_reach = rule["Cnt_a"] // 2 + rule["Cnt_c"]
+rail_track = max(grid_ys[0], unit_cell_height - grid_ys[-1])
+transistor_offset_y = max(
+    row["substrate_psd_top"] + rule["pSD_j"],
+    unit_cell_height - row["pmos_psd_top"] + rule["pSD_i"],
+    row["substrate_activ_top"] + rule["Act_b"] + contact_reach,
+    unit_cell_height - row["well_activ_bottom"] + rule["Act_b"] + contact_reach,
+    rail_track + wire_width[l_metal1] + metal1_spacing + kit.grid() - contact_reach,
+)
 
 # Spacing
 min_spacing = {
@@ -90,8 +138,8 @@ min_spacing = {
     (l_pdiff_contact, l_pdiff_contact): rule["Cnt_b"],
     (l_poly_contact, l_ndiff_contact): rule["Cnt_b"],
     (l_poly_contact, l_pdiff_contact): rule["Cnt_b"],
-    (l_metal1, l_metal1): rule["M1_b"],
-    (l_metal2, l_metal2): rule["Mn_b"],
+    (l_metal1, l_metal1): metal1_spacing,
+    (l_metal2, l_metal2): metal2_spacing,
     (l_via1, l_via1): rule["V1_b"],
     (l_metal1, l_border_horizontal): (rule["M1_b"] + 1) // 2,
     (l_poly, l_border_horizontal): (rule["Gat_b"] + 1) // 2,
@@ -105,36 +153,7 @@ min_spacing = {
     (l_pdiffusion, l_border_vertical): unit_cell_height - row["well_activ_bottom"] + rule["Act_b"],
 }
 
-# Widths and cuts
-minimum_width = {
-    l_poly: rule["Gat_a"],
-    l_metal1: rule["M1_a"],
-    l_metal2: rule["Mn_a"],
-}
-wire_width = dict(minimum_width)
-wire_width_horizontal = dict(wire_width)
-minimum_pin_width = rule["M1_a"]
-via_size = {
-    l_poly_contact: rule["Cnt_a"],
-    l_pdiff_contact: rule["Cnt_a"],
-    l_ndiff_contact: rule["Cnt_a"],
-    l_via1: rule["V1_a"],
-}
-
 # Enclosure
-# lclayout has one enclosure per pair, so Metal1 takes the endcap value on every side. Its
-# minimum-area cleaner cannot move Metal1, so a pad over a lone cut is made square at the
-# layer's minimum area instead.
-def pad_enclosure(cut, endcap, area):
-    side = math.isqrt(area - 1) + 1
-    step = kit.grid()
-    return max(endcap, -(-(side - cut) // (2 * step)) * step)
-
-
-contact_pad = pad_enclosure(rule["Cnt_a"], rule["M1_c1"], rule["M1_d"])
-via_pad_metal1 = pad_enclosure(rule["V1_a"], rule["V1_c1"], rule["M1_d"])
-via_pad_metal2 = pad_enclosure(rule["V1_a"], rule["V1_c1"], rule["Mn_d"])
-
 # The well and tap enclosures are lclayout settings: they leave no room for its own taps,
 # since the row template's tap strips tie every cell.
 minimum_enclosure = {

@@ -63,29 +63,29 @@ WIDTHS = ("minimum_width", "wire_width", "wire_width_horizontal")
 # Attributes each rule reaches when it moves alone
 TOUCHES = {
     "Act_a": ("minimum_gate_width_nfet", "minimum_gate_width_pfet"),
-    "Act_b": ("min_spacing", "minimum_notch"),
+    "Act_b": ("min_spacing", "minimum_notch", "transistor_offset_y"),
     "Gat_a": ("gate_length", *WIDTHS),
     "Gat_b": ("min_spacing", "minimum_notch"),
     "Gat_c": ("gate_extension",),
     "Gat_d": ("min_spacing",),
     "pSD_i": ("transistor_offset_y",),
     "pSD_j": ("transistor_offset_y",),
-    "Cnt_a": ("via_size", "minimum_enclosure"),
+    "Cnt_a": ("via_size", "minimum_enclosure", "min_spacing", "transistor_offset_y"),
     "Cnt_b": ("min_spacing",),
-    "Cnt_c": ("minimum_enclosure",),
+    "Cnt_c": ("minimum_enclosure", "transistor_offset_y"),
     "Cnt_d": ("minimum_enclosure",),
     "Cnt_e": ("min_spacing",),
     "Cnt_f": ("min_spacing",),
-    "M1_a": (*WIDTHS, "minimum_pin_width"),
-    "M1_b": ("min_spacing", "minimum_notch"),
-    "M1_c1": ("minimum_enclosure",),
-    "M1_d": ("min_area", "minimum_enclosure"),
-    "V1_a": ("via_size", "minimum_enclosure"),
+    "M1_a": (*WIDTHS, "minimum_pin_width", "min_spacing", "transistor_offset_y"),
+    "M1_b": ("min_spacing", "minimum_notch", "transistor_offset_y"),
+    "M1_c1": ("minimum_enclosure", "min_spacing", "transistor_offset_y"),
+    "M1_d": ("min_area", "minimum_enclosure", "min_spacing", "transistor_offset_y"),
+    "V1_a": ("via_size", "minimum_enclosure", "min_spacing", "transistor_offset_y"),
     "V1_b": ("min_spacing",),
-    "V1_c1": ("minimum_enclosure",),
-    "Mn_a": WIDTHS,
+    "V1_c1": ("minimum_enclosure", "min_spacing", "transistor_offset_y"),
+    "Mn_a": (*WIDTHS, "min_spacing"),
     "Mn_b": ("min_spacing", "minimum_notch"),
-    "Mn_d": ("min_area", "minimum_enclosure"),
+    "Mn_d": ("min_area", "minimum_enclosure", "min_spacing"),
 }
 
 GROUP_TESTS = {
@@ -120,11 +120,41 @@ def area_pad(cut, endcap, area):
     return max(endcap, -(-half_up(side - cut) // step) * step)
 
 
+def pads(rule):
+    """Side of the widest Metal1 and Metal2 pad over a lone cut."""
+    metal1 = max(rule["Cnt_a"] + 2 * area_pad(rule["Cnt_a"], rule["M1_c1"], rule["M1_d"]),
+                 rule["V1_a"] + 2 * area_pad(rule["V1_a"], rule["V1_c1"], rule["M1_d"]))
+    metal2 = rule["V1_a"] + 2 * area_pad(rule["V1_a"], rule["V1_c1"], rule["Mn_d"])
+    return metal1, metal2
+
+
+def router_spacing(rule):
+    """Metal1 and Metal2 spacing that keeps two pads apart when the router spaces their wires."""
+    metal1, metal2 = pads(rule)
+    return (rule["M1_b"] + max(0, metal1 - rule["M1_a"]),
+            rule["Mn_b"] + max(0, metal2 - rule["Mn_a"]))
+
+
+def offset(rule, template):
+    """Distance from the row edge to the diffusion, worked out from the rules and the row."""
+    height = template["height"]
+    grid = round(layout.rules.rule("grid") * 1000)
+    reach = rule["Cnt_a"] // 2 + rule["Cnt_c"]
+    track = (height % (2 * template["y_pitch"])) // 2
+    metal1, _ = router_spacing(rule)
+    return max(template["substrate_psd_top"] + rule["pSD_j"],
+               height - template["pmos_psd_top"] + rule["pSD_i"],
+               template["substrate_activ_top"] + rule["Act_b"] + reach,
+               height - template["well_activ_bottom"] + rule["Act_b"] + reach,
+               track + rule["M1_a"] + metal1 + grid - reach)
+
+
 def expected(rule, template):
     """The technology attributes that the rule values `rule` (nm, nm^2) should give."""
     height = template["height"]
     diffusions = (l_ndiffusion, l_pdiffusion)
     contacts = (l_ndiff_contact, l_pdiff_contact, l_poly_contact)
+    metal1_spacing, metal2_spacing = router_spacing(rule)
 
     # Spacing
     spacing = {
@@ -133,8 +163,8 @@ def expected(rule, template):
         (l_pdiffusion, l_ndiffusion): rule["Act_b"],
         (l_nwell, l_pwell): 0,
         (l_poly, l_poly): rule["Gat_b"],
-        (l_metal1, l_metal1): rule["M1_b"],
-        (l_metal2, l_metal2): rule["Mn_b"],
+        (l_metal1, l_metal1): metal1_spacing,
+        (l_metal2, l_metal2): metal2_spacing,
         (l_via1, l_via1): rule["V1_b"],
         (l_ndiffusion, l_border_vertical): template["substrate_activ_top"] + rule["Act_b"],
         (l_pdiffusion, l_border_vertical): height - template["well_activ_bottom"] + rule["Act_b"],
@@ -178,8 +208,7 @@ def expected(rule, template):
         "gate_extension": rule["Gat_c"],
         "minimum_gate_width_nfet": rule["Act_a"],
         "minimum_gate_width_pfet": rule["Act_a"],
-        "transistor_offset_y": max(template["substrate_psd_top"] + rule["pSD_j"],
-                                   height - template["pmos_psd_top"] + rule["pSD_i"]),
+        "transistor_offset_y": offset(rule, template),
         "min_spacing": spacing,
         "minimum_width": widths,
         "wire_width": dict(widths),
@@ -351,6 +380,12 @@ def test_pad_enclosures_by_hand():
     tech = tech_util.load_tech_file(str(TECH))
     # Cont 0.16 in a 0.30 um square meets 0.09 um2; Via1 0.19 in 0.30 and 0.38 um squares meets 0.09 and 0.144 um2
     assert (tech.contact_pad, tech.via_pad_metal1, tech.via_pad_metal2) == (70, 55, 95)
+    # 0.18 + 0.30 - 0.16 and 0.21 + 0.38 - 0.20 um
+    print(f"router spacing {tech.metal1_spacing} and {tech.metal2_spacing} nm")
+    assert (tech.metal1_spacing, tech.metal2_spacing) == (320, 390)
+    # Contact node 0.005 um above 0.21 + 0.16 + 0.32 um, less the contact's 0.15 um reach
+    print(f"transistor offset {tech.transistor_offset_y} nm")
+    assert tech.transistor_offset_y == 545
 
 
 def test_each_group_has_a_test():
@@ -360,6 +395,99 @@ def test_each_group_has_a_test():
     assert not missing, f"rule groups without a test: {missing}"
     stale = sorted(set(GROUP_TESTS) - set(groups))
     assert not stale, f"tests for groups that RULES no longer has: {stale}"
+
+
+# Settings at their limits
+
+def load_default():
+    layout.rules.rules.cache_clear()
+    return tech_util.load_tech_file(str(TECH))
+
+
+def closest_nodes(tech, layer, spacing, dx):
+    """Two nodes as close as lclayout's router lets their wires be, the second dx to the right.
+
+    The router treats every node inside a square of half side wire width plus spacing as a
+    conflict, edge included, so the closest free node lies 1 nm outside that square.
+    """
+    margin = tech.wire_width[layer] + spacing
+    if dx > margin:
+        return (0, 0), (dx, 0)
+    return (0, 0), (dx, margin + 1)
+
+
+def pad_markers(centres, side, space):
+    pads = db.Region()
+    for x, y in centres:
+        pads.insert(db.Box(x - side // 2, y - side // 2, x + side // 2, y + side // 2))
+    return pads.merged().space_check(space).count()
+
+
+@pytest.mark.parametrize("layer", [l_metal1, l_metal2])
+def test_router_spacing_keeps_pads_apart(layer):
+    tech = load_default()
+    rule = values()
+    space, side, spacing = {
+        l_metal1: (rule["M1_b"], tech.pad_metal1, tech.metal1_spacing),
+        l_metal2: (rule["Mn_b"], tech.pad_metal2, tech.metal2_spacing),
+    }[layer]
+    step = round(layout.rules.rule("grid") * 1000)
+
+    # Stacked pads and pads one x track apart, as in the diagonal marker
+    for dx in (0, tech.routing_grid_pitch_x):
+        centres = closest_nodes(tech, layer, spacing, dx)
+        markers = pad_markers(centres, side, space)
+        print(f"{layer}: pads of {side} nm at {centres} with spacing {spacing}: {markers} markers")
+        assert markers == 0
+
+        # One grid step under the setting lets the pads come too close
+        centres = closest_nodes(tech, layer, spacing - step, dx)
+        markers = pad_markers(centres, side, space)
+        print(f"{layer}: spacing {spacing - step}, pads at {centres}: {markers} markers")
+        assert markers > 0
+
+
+def rail_conflict(tech, offset):
+    """True when the lowest NMOS or highest PMOS contact node conflicts with a rail track node."""
+    margin = tech.wire_width[l_metal1] + tech.metal1_spacing
+    lowest = offset + tech.contact_reach
+    highest = tech.unit_cell_height - offset - tech.contact_reach
+    return lowest - tech.grid_ys[0] <= margin or tech.grid_ys[-1] - highest <= margin
+
+
+def test_offset_reaches_past_the_rail_tracks():
+    tech = load_default()
+    step = round(layout.rules.rule("grid") * 1000)
+    print(f"offset {tech.transistor_offset_y}, rail tracks at {tech.grid_ys[0]} and {tech.grid_ys[-1]}, "
+          f"contact reach {tech.contact_reach}")
+    assert not rail_conflict(tech, tech.transistor_offset_y)
+    assert rail_conflict(tech, tech.transistor_offset_y - step)
+
+
+def widened_markers(offset, reach, strip_top, space):
+    """Markers between a diffusion widened around a contact on its bottom edge and a strip from the row edge."""
+    strip = db.Region(db.Box(0, -strip_top, 2000, strip_top))
+    widened = db.Region(db.Box(500, offset - reach, 1500, offset + reach))
+    return strip.separation_check(widened, space).count()
+
+
+def test_offset_clears_the_tap_strip():
+    tech = load_default()
+    rule = values()
+    template = row()
+    step = round(layout.rules.rule("grid") * 1000)
+    reach = tech.contact_reach
+    limit = template["substrate_activ_top"] + rule["Act_b"] + reach
+    print(f"Act.b limit {limit}, offset {tech.transistor_offset_y}")
+    assert tech.transistor_offset_y >= limit
+    assert widened_markers(limit, reach, template["substrate_activ_top"], rule["Act_b"]) == 0
+    assert widened_markers(limit - step, reach, template["substrate_activ_top"], rule["Act_b"]) > 0
+
+    # pSD_d is not in the table, so check here that this row's offset clears the tap's pSD as well
+    psd_d = round(layout.rules.rule("pSD_d") * 1000)
+    markers = widened_markers(tech.transistor_offset_y, reach, template["substrate_psd_top"], psd_d)
+    print(f"pSD.d {psd_d} nm to the tap's pSD at {template['substrate_psd_top']}: {markers} markers")
+    assert markers == 0
 
 
 # Broken rule files stop the import

@@ -2,44 +2,81 @@
 
 # lclayout trial
 
-lclayout 0.0.18 placed and routed each combinational cell from its schematic with the technology file lctech/sg13g2_tech.py, in the separate environment .venv-lclayout. The schematic's model names were rewritten to nmos and pmos, because lclayout takes a transistor's type from the first letter of its model. lctech/finish.py then put each cell into the row template (rails, tap strips, NWell and pSD) and padded it to whole sites, and layout/lef.py wrote its LEF. `signoff run signoff/lclayout.toml --only drc,lvs,abutment,lef` judged the result. lclayout ran with PYTHONHASHSEED=0 and address randomisation turned off, which makes its placement repeat from run to run.
+lclayout 0.0.18 placed and routed each combinational cell from its schematic with the technology file lctech/sg13g2_tech.py, in the separate environment .venv-lclayout. The schematic's model names were rewritten to nmos and pmos, because lclayout takes a transistor's type from the first letter of its model. lctech/finish.py then put each cell into the row template (rails, tap strips, NWell and pSD) and padded it to whole sites, and layout/lef.py wrote its LEF. `signoff run signoff/lclayout.toml --only drc,lvs,abutment,lef` judged the result, and the template deck (python -m decks.template) judged each cell with its LEF against the row template.
 
-| Cell | lclayout exit | DRC | LVS | LEF | Sites, lclayout | Sites, klayout.db | Choice |
-|---|---|---|---|---|---|---|---|
-| nand3_sym_1 | 0 | M1.b (1) | clean | clean | 5 | 5 | klayout.db |
-| nor3_sym_1 | 0 | pSD.d (2), Act.b (2), M1.b (4) | clean | clean | 5 | 5 | klayout.db |
+lclayout orders sets of objects by their address, so its placement and routing depend on the hash seed. It ran under setarch -R with PYTHONHASHSEED set to each of 0, 1 and 2, which makes each seed's result repeat from run to run. The build under build/lclayout/gds and lef is seed 0's.
 
-A cell takes the lclayout result only when it passes these checks and is no larger than the klayout.db cell. Otherwise the klayout.db cell stays, and the rules below are met by drawing it with klayout.db.
+## Results
+
+| Cell | Seed | lclayout exit | DRC | LVS | LEF | Abutment | Template deck | Sites |
+|---|---|---|---|---|---|---|---|---|
+| nand3_sym_1 | 0 | 0 | clean | clean | clean | clean | signal_pins (4), lef_pins (4) | 5 |
+| nand3_sym_1 | 1 | 0 | clean | clean | clean | clean | signal_pins (4), lef_pins (4) | 5 |
+| nand3_sym_1 | 2 | 0 | clean | clean | clean | clean | signal_pins (4), lef_pins (4) | 5 |
+| nor3_sym_1 | 0 | 0 | clean | clean | clean | clean | signal_pins (4), lef_pins (4) | 5 |
+| nor3_sym_1 | 1 | 0 | clean | clean | clean | clean | signal_pins (4), lef_pins (4) | 5 |
+| nor3_sym_1 | 2 | 0 | clean | clean | clean | clean | signal_pins (4), lef_pins (4) | 5 |
+
+A cell takes the lclayout result only when, at every seed, it passes the kit's DRC, LVS, the LEF check and abutment, the template deck finds nothing, and it is no wider than the klayout.db cell. Otherwise the klayout.db cell stays.
+
+| Cell | Sites, klayout.db | Choice | Reason |
+|---|---|---|---|
+| nand3_sym_1 | 5 | klayout.db | the template deck finds lef_pins at seeds 0, 1 and 2; the template deck finds signal_pins at seeds 0, 1 and 2 |
+| nor3_sym_1 | 5 | klayout.db | the template deck finds lef_pins at seeds 0, 1 and 2; the template deck finds signal_pins at seeds 0, 1 and 2 |
 
 ## Abutment
 
-| Item | Result |
-|---|---|
-| rows_3.78um/pSD.d | KLayout: 30 of 'Min. pSD space to unrelated N+Activ in PWell = 0.18', first in nor3_sym_1 (2.1, 0.267); nor3_sym_1 (0.9, 0.267) |
-| rows_3.78um/Act.b | KLayout: 34 of '5.5. Act.b : Min. Activ space or notch: 0.21 µm.', first in nor3_sym_1 (0.9, 0.252); nor3_sym_1 (2.1, 0.252); nor3_sym_1 (1.005, 0.252) |
-| rows_3.78um/M1.b | KLayout: 87 of '5.16. M1.b: Min. Metal1 space or notch: 0.18μm.', first in nor3_sym_1 (1.65, 0.84); nand3_sym_1 (1.95, 1.26); nor3_sym_1 (0.45, 1.26) |
+At every seed the finished cells abut each other and the kit's cells without a violation.
 
-## Rules lclayout could not meet
+## Findings
 
-| Cell | Check | Cause | Workaround |
+| Cell | Check | Seeds | Cause |
 |---|---|---|---|
-| nand3_sym_1 | drc M1.b | lclayout spaces its routes by the wire width, but the pads over contacts and vias are wider (square at the Metal1 minimum area, because lclayout's own area cleaner fails), so a pad can come within M1_b of a neighbouring wire | drawn by klayout.db instead |
-| nor3_sym_1 | drc pSD.d | lclayout widens a diffusion narrower than a contact around that contact, so it comes within pSD_d of the substrate tap's pSD | drawn by klayout.db instead |
-| nor3_sym_1 | drc Act.b | lclayout widens a diffusion narrower than a contact around that contact, past the spacing it keeps to the cell border, so it comes within Act_b of the substrate tap strip | drawn by klayout.db instead |
-| nor3_sym_1 | drc M1.b | lclayout spaces its routes by the wire width, but the pads over contacts and vias are wider (square at the Metal1 minimum area, because lclayout's own area cleaner fails), so a pad can come within M1_b of a neighbouring wire | drawn by klayout.db instead |
+| nand3_sym_1 | template signal_pins | 0, 1 and 2 | lclayout's pin is the whole Metal1 of its net, routed on a 0.30 um x grid and on y tracks half a pitch off the row's, so no 0.29 x 0.21 um landing in it is centred on a track point |
+| nand3_sym_1 | template lef_pins | 0, 1 and 2 | the LEF pins are lclayout's pin shapes, so they hold no landing on a track point either |
+| nor3_sym_1 | template signal_pins | 0, 1 and 2 | lclayout's pin is the whole Metal1 of its net, routed on a 0.30 um x grid and on y tracks half a pitch off the row's, so no 0.29 x 0.21 um landing in it is centred on a track point |
+| nor3_sym_1 | template lef_pins | 0, 1 and 2 | the LEF pins are lclayout's pin shapes, so they hold no landing on a track point either |
+
+The template deck's findings, over all seeds:
+
+- nand3_sym_1: pin A: the nearest landing is 0.2011 um from track point (0.48, 2.1)
+- nand3_sym_1: pin A: the nearest landing is 0.2011 um from track point (1.92, 2.1)
+- nand3_sym_1: pin B: the nearest landing is 0.2829 um from track point (0.96, 2.1)
+- nand3_sym_1: pin C: the nearest landing is 0.2011 um from track point (0.48, 2.1)
+- nand3_sym_1: pin C: the nearest landing is 0.2011 um from track point (1.92, 2.1)
+- nand3_sym_1: pin Y: the nearest landing is 0.1141 um from track point (0.96, 2.94)
+- nand3_sym_1: pin Y: the nearest landing is 0.1806 um from track point (0.48, 1.26)
+- nor3_sym_1: pin A: the nearest landing is 0.2011 um from track point (0.48, 1.26)
+- nor3_sym_1: pin B: the nearest landing is 0.2829 um from track point (0.96, 1.68)
+- nor3_sym_1: pin C: the nearest landing is 0.2011 um from track point (1.92, 1.68)
+- nor3_sym_1: pin Y: the nearest landing is 0.1945 um from track point (0.48, 0.84)
 
 ## Placement
 
-nand3_sym_1, upper row PMOS and lower row NMOS, as (source, gate, drain):
+nand3_sym_1 at seeds 0 and 1, upper row PMOS and lower row NMOS, as (source, gate, drain):
 
 ```
 (VDD, C, Y)    |   (Y, B, VDD)    |   (VDD, A, Y)
 (VSS, C, NET2)  | (NET2, B, NET1)  |   (NET1, A, Y)
 ```
 
-nor3_sym_1, upper row PMOS and lower row NMOS, as (source, gate, drain):
+nand3_sym_1 at seed 2, upper row PMOS and lower row NMOS, as (source, gate, drain):
+
+```
+(Y, A, VDD)    |   (VDD, B, Y)    |   (Y, C, VDD)
+(Y, A, NET1)   | (NET1, B, NET2)  |  (NET2, C, VSS)
+```
+
+nor3_sym_1 at seeds 0, 1 and 2, upper row PMOS and lower row NMOS, as (source, gate, drain):
 
 ```
 (Y, A, NET2)   | (NET2, B, NET1)  |  (NET1, C, VDD)
 (Y, A, VSS)    |   (VSS, B, Y)    |   (Y, C, VSS)
 ```
+
+## Pin grid
+
+The template deck wants every signal pin to hold a 0.29 x 0.21 um Via1 landing centred on a point of the row's track grid (0.48 um in x, 0.42 um in y, both from the origin). lclayout routes on its own grid instead (routing_grid_pitch_x 0.30 um, y tracks from 0.21 um), because its settings cannot take the row's tracks and keep these cells:
+
+- lclayout puts every gate on an x grid line, at multiples of unit_cell_width, so the gate pitch must be a multiple of routing_grid_pitch_x. At 0.48 um for both, every x grid line runs through a gate and the diffusion shared by two series transistors has no routing node, so lclayout stops at seed 0 with no routing terminal for NET1 and NET2 of either cell. At a 0.96 um gate pitch both cells are clean in the kit's DRC, LVS, LEF and abutment at seed 0 but 8 sites wide, and their pins are still 0.1 to 0.165 um off the track points.
+- The row's y tracks lie on the rail centres, so the outer two fall on the cell's bottom and top edges. With grid_offset_y at 0 and a track at 3.78 um, at seed 0, nor3_sym_1 gets no routing terminal for NET1 and NET2, and nand3_sym_1 fails LVS with three PMOS and one NMOS source/drain left off VDD and VSS. The y tracks therefore start at 0.21 um, which keeps both rail tracks inside the rails.
