@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import sys
 import traceback
 from pathlib import Path
@@ -12,6 +11,8 @@ from liberty.parser import parse_liberty
 from benches.ratio.fit import RatioError, check_section, kit_files, read_corners
 from char import CharError
 from char.gates import Corner, Runs, capacitances, leakage, read_cell, tables
+from decks.common import DeckError
+from decks.lefread import read_lef
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "clerva.limits.toml"
@@ -19,8 +20,6 @@ KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.li
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
 LIBRARY = "clerva_{corner}"
-SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.MULTILINE)
-MACRO = re.compile(r"^\s*MACRO\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", re.MULTILINE | re.DOTALL)
 
 
 def kit_liberty(corner):
@@ -49,17 +48,15 @@ def template_index(path, name):
 def lef_area(path, cell):
     """Area of the cell's LEF SIZE in um^2."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CharError(f"LEF of {cell} cannot be read: {error}; run make lef") from error
-    # take the SIZE of the cell's own MACRO, since a library LEF holds many
-    bodies = [body for name, body in MACRO.findall(text) if name == cell]
-    if len(bodies) != 1:
-        raise CharError(f"LEF {path} has {len(bodies)} MACRO {cell}, not one")
-    match = SIZE.search(bodies[0])
-    if not match:
+        macros = read_lef(Path(path))
+    except DeckError as error:
+        raise CharError(f"{error}; run make lef") from error
+    if cell not in macros:
+        raise CharError(f"LEF {path} has no MACRO {cell}")
+    width, height = macros[cell]["size"]
+    if width is None or height is None:
         raise CharError(f"LEF {path} has no SIZE line in MACRO {cell}")
-    return round(float(match.group(1)) * float(match.group(2)), 6)
+    return round(width * height, 6)
 
 
 def numbers(text, what):
