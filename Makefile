@@ -67,13 +67,13 @@ widths: ratio
 	$(PYTHON) -m benches.ratio.widths --ratio build/ratio/$(TYPICAL).json
 
 # Liberty of every corner from the extracted netlists, and Verilog delays from the typical one.
-# The kit's 7 x 7 grid gains the index points that signoff's between-point check needs (README, Characterisation).
-GRID := --slews 0.2517,0.4851 --loads 0.0066,0.0122
+# The kit's 7 x 7 grid gains the index points that the between-point checks need (README, Characterisation).
+GRID := --slews 0.0576,0.2517,0.4851,1.885 --loads 0.0038,0.0066,0.0122
 KITREF_CELLS := sg13g2_nand3_1 sg13g2_nor3_1
 
 lib: build/lib/clerva_$(TYPICAL).lib
 
-build/lib/clerva_$(TYPICAL).lib: $(wildcard char/*.py layout/*.py) signoff/clerva.limits.toml \
+build/lib/clerva_$(TYPICAL).lib: Makefile $(wildcard char/*.py layout/*.py) signoff/clerva.limits.toml \
 		$(foreach cell,$(GATES),cells/$(cell)/char.toml cells/$(cell)/$(cell).py cells/$(cell)/$(cell).cdl) | venv
 	$(MAKE) lef extract CELL="$(GATES)"
 	$(TIMER) $(PYTHON) -m char $(GATES) $(GRID) --out build/lib --runs build/char
@@ -81,13 +81,13 @@ build/lib/clerva_$(TYPICAL).lib: $(wildcard char/*.py layout/*.py) signoff/clerv
 verilog: lib
 	for cell in $(GATES); do \
 	  $(PYTHON) -m char.verilog --liberty build/lib/clerva_$(TYPICAL).lib --cell $$cell \
-	    --verilog cells/$$cell/$$cell.v --out build/verilog/$$cell.v --slew-index 1 --load-index 3 || exit 1; \
+	    --verilog cells/$$cell/$$cell.v --out build/verilog/$$cell.v --slew-index 2 --load-index 4 || exit 1; \
 	done
 
 # the kit counterparts through the same characteriser, judged by signoff/kitref.toml
 kitref: build/kitref/kitref_$(TYPICAL).lib
 
-build/kitref/kitref_$(TYPICAL).lib: $(wildcard char/*.py char/kitref/*.toml) signoff/clerva.limits.toml | venv
+build/kitref/kitref_$(TYPICAL).lib: Makefile $(wildcard char/*.py char/kitref/*.toml) signoff/clerva.limits.toml | venv
 	$(SIGNOFF) extract $(CONFIG) $(KITREF_CELLS)
 	$(TIMER) $(PYTHON) -m char $(KITREF_CELLS) $(GRID) --description 'char/kitref/{cell}.toml' \
 	  --lef '$(PDK_ROOT)/$(KIT)/lef/sg13g2_stdcell.lef' --library 'kitref_{corner}' --out build/kitref --runs build/char

@@ -474,8 +474,14 @@ The shared design review's findings 25 to 29 concern the characteriser, the data
      - Added grid points were asked for on a comparison that kind cells do not make.
      - The between-points comparison of the arcs check is made for kind models only, so signoff/clerva.toml could never show where points are needed.
      - low
-     - The points were found with signoff/kitref.toml (kind models) on the kit counterparts and added to both libraries: input transitions 0.2517 and 0.4851 ns and loads 0.0066 and 0.0122 pF.
+     - The points were found with signoff/kitref.toml (kind models) on the kit counterparts and added to both libraries: input transitions 0.2517 and 0.4851 ns and loads 0.0066 and 0.0122 pF. Our own tables are judged between points by benches/between.py (row B1).
      - `signoff run signoff/kitref.toml` in `make test` and CI: arcs 128 of 128 with the added points, against 123 of 128 on the kit's 7 x 7 grid.
+   * - B1
+     - Our tables went unchecked between grid entries.
+     - nor3_sym_1 A cell_rise, 1.885 ns, 3.8 fF: 176.8 ps against 192.6 ps.
+     - high
+     - Loads 0.0038 pF, transitions 0.0576 and 1.885 ns.
+     - between_points rows; tests/test_between.py.
    * - 25
      - Inner-node labels would stop the LEF and fail the template row.
      - Labels X1 to X4 and CLK_B1 to CLK_BB2 on the pin label layer (8/25): the LEF writer stops on a label with no pin shape, and one such label on a copy of nand3_sym_1 took the template bench from 0 to 1 finding.

@@ -49,17 +49,17 @@ Timing is given at an input transition of 0.1 ns and two loads: (a) four times t
 
 | Load (fF) | Output | Input | Delay (ps) | Kit input | Kit delay (ps) | Ratio | Transition (ps) | Kit transition (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| (a) 12.58 | rise | C | 147.3 | C | 97.0 | 1.519 | 134.1 | 74.1 |
+| (a) 12.58 | rise | C | 147.3 | C | 97.0 | 1.519 | 134.0 | 74.1 |
 | (a) 12.58 | fall | C | 138.1 | C | 148.7 | 0.929 | 117.3 | 128.2 |
-| (b) 10.00 | rise | C | 132.1 | C | 89.6 | 1.475 | 113.1 | 65.4 |
-| (b) 10.00 | fall | C | 122.7 | C | 133.2 | 0.922 | 97.4 | 108.2 |
+| (b) 10.00 | rise | C | 132.1 | C | 89.6 | 1.475 | 113.0 | 65.4 |
+| (b) 10.00 | fall | C | 122.7 | C | 133.2 | 0.922 | 97.4 | 108.1 |
 
 ### slow_1p08V_125C
 
 | Load (fF) | Output | Input | Delay (ps) | Kit input | Kit delay (ps) | Ratio | Transition (ps) | Kit transition (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| (a) 12.09 | rise | C | 204.1 | C | 127.5 | 1.601 | 201.6 | 105.9 |
-| (a) 12.09 | fall | C | 205.8 | C | 224.0 | 0.919 | 187.0 | 205.6 |
+| (a) 12.09 | rise | C | 204.1 | C | 127.5 | 1.601 | 201.5 | 105.9 |
+| (a) 12.09 | fall | C | 205.8 | C | 224.0 | 0.919 | 186.9 | 205.6 |
 | (b) 10.00 | rise | C | 184.6 | C | 118.2 | 1.562 | 174.4 | 93.6 |
 | (b) 10.00 | fall | C | 185.1 | C | 203.2 | 0.911 | 159.9 | 178.5 |
 
@@ -69,14 +69,14 @@ Energy per output transition is read from rise_power and fall_power at the same 
 
 | Corner | Load (fF) | Output | Input | Energy (fJ) | Kit input | Kit energy (fJ) |
 | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | (a) 12.58 | rise | C | 5.824 | C | 7.695 |
+| typ_1p20V_25C | (a) 12.58 | rise | C | 5.823 | C | 7.694 |
 | typ_1p20V_25C | (a) 12.58 | fall | B | 0.332 | B | 0.675 |
-| typ_1p20V_25C | (b) 10.00 | rise | C | 5.816 | C | 7.687 |
-| typ_1p20V_25C | (b) 10.00 | fall | B | 0.319 | B | 0.646 |
+| typ_1p20V_25C | (b) 10.00 | rise | C | 5.817 | C | 7.688 |
+| typ_1p20V_25C | (b) 10.00 | fall | B | 0.319 | B | 0.647 |
 | slow_1p08V_125C | (a) 12.09 | rise | C | 4.675 | C | 6.136 |
-| slow_1p08V_125C | (a) 12.09 | fall | B | 0.367 | B | 0.772 |
-| slow_1p08V_125C | (b) 10.00 | rise | C | 4.667 | C | 6.130 |
-| slow_1p08V_125C | (b) 10.00 | fall | B | 0.360 | B | 0.754 |
+| slow_1p08V_125C | (a) 12.09 | fall | B | 0.368 | B | 0.772 |
+| slow_1p08V_125C | (b) 10.00 | rise | C | 4.667 | C | 6.131 |
+| slow_1p08V_125C | (b) 10.00 | fall | B | 0.361 | B | 0.754 |
 
 Leakage is in pW over every input state. cell_leakage_power is the mean of the states.
 

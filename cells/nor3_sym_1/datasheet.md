@@ -49,19 +49,19 @@ Timing is given at an input transition of 0.1 ns and two loads: (a) four times t
 
 | Load (fF) | Output | Input | Delay (ps) | Kit input | Kit delay (ps) | Ratio | Transition (ps) | Kit transition (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| (a) 12.46 | rise | C | 179.3 | A | 195.4 | 0.918 | 177.2 | 193.6 |
+| (a) 12.46 | rise | C | 179.3 | A | 195.4 | 0.918 | 177.2 | 193.7 |
 | (a) 12.46 | fall | C | 180.1 | A | 86.2 | 2.090 | 169.0 | 55.4 |
-| (b) 10.00 | rise | C | 157.8 | A | 173.7 | 0.908 | 147.7 | 164.1 |
+| (b) 10.00 | rise | C | 157.8 | A | 173.7 | 0.908 | 147.7 | 164.2 |
 | (b) 10.00 | fall | C | 160.7 | A | 80.4 | 1.998 | 143.2 | 50.0 |
 
 ### slow_1p08V_125C
 
 | Load (fF) | Output | Input | Delay (ps) | Kit input | Kit delay (ps) | Ratio | Transition (ps) | Kit transition (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| (a) 11.97 | rise | C | 262.7 | A | 289.2 | 0.908 | 266.0 | 292.2 |
+| (a) 11.97 | rise | C | 262.7 | A | 289.2 | 0.909 | 266.0 | 292.2 |
 | (a) 11.97 | fall | C | 273.3 | A | 113.2 | 2.415 | 277.9 | 81.2 |
 | (b) 10.00 | rise | C | 235.6 | A | 261.8 | 0.900 | 229.2 | 255.5 |
-| (b) 10.00 | fall | C | 247.0 | A | 106.0 | 2.331 | 242.7 | 72.7 |
+| (b) 10.00 | fall | C | 247.0 | A | 106.0 | 2.331 | 242.6 | 72.7 |
 
 ## Energy and leakage
 
@@ -69,14 +69,14 @@ Energy per output transition is read from rise_power and fall_power at the same 
 
 | Corner | Load (fF) | Output | Input | Energy (fJ) | Kit input | Kit energy (fJ) |
 | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | (a) 12.46 | rise | C | 6.133 | A | 8.434 |
-| typ_1p20V_25C | (a) 12.46 | fall | C | 0.485 | A | 0.413 |
-| typ_1p20V_25C | (b) 10.00 | rise | C | 6.126 | A | 8.410 |
-| typ_1p20V_25C | (b) 10.00 | fall | C | 0.477 | A | 0.401 |
-| slow_1p08V_125C | (a) 11.97 | rise | C | 4.768 | A | 6.703 |
-| slow_1p08V_125C | (a) 11.97 | fall | C | 0.633 | A | 0.571 |
-| slow_1p08V_125C | (b) 10.00 | rise | C | 4.762 | A | 6.687 |
-| slow_1p08V_125C | (b) 10.00 | fall | C | 0.628 | A | 0.564 |
+| typ_1p20V_25C | (a) 12.46 | rise | C | 6.130 | A | 8.432 |
+| typ_1p20V_25C | (a) 12.46 | fall | C | 0.484 | A | 0.414 |
+| typ_1p20V_25C | (b) 10.00 | rise | C | 6.125 | A | 8.410 |
+| typ_1p20V_25C | (b) 10.00 | fall | C | 0.476 | A | 0.402 |
+| slow_1p08V_125C | (a) 11.97 | rise | C | 4.766 | A | 6.703 |
+| slow_1p08V_125C | (a) 11.97 | fall | C | 0.631 | A | 0.572 |
+| slow_1p08V_125C | (b) 10.00 | rise | C | 4.761 | A | 6.687 |
+| slow_1p08V_125C | (b) 10.00 | fall | C | 0.627 | A | 0.564 |
 
 Leakage is in pW over every input state. cell_leakage_power is the mean of the states.
 
