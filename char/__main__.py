@@ -70,9 +70,9 @@ def numbers(text, what):
 
 
 def characterise(cell, corner, runs, slews, loads, area):
-    timing = tables(cell, corner, runs, slews, loads)
-    pins = capacitances(cell, corner, runs, slews[0])
     states = leakage(cell, corner, runs)
+    timing = tables(cell, corner, runs, slews, loads, states)
+    pins = capacitances(cell, corner, runs, slews[0])
     arcs = [timing[pin] for pin in cell.inputs if pin in timing]
     return {
         "name": cell.name,

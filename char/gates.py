@@ -19,6 +19,11 @@ SETTLE_S = 2e-9
 SETTLE_S_PER_F = 40e-9 / 1e-12
 LEAKAGE_STOP_S = 2e-9
 
+# A row's energy is integrated until every output is this close to its rail, the window doubling at most
+# WINDOWS - 1 times, because a heavy load at the slow corner is still charging at the first window's end
+SETTLED_SHARE = 0.01
+WINDOWS = 4
+
 # Earlier input edge of the copies with history, as a 20 to 80 % time in ns, and its lead (s)
 HISTORY_SLEW_NS = 0.05
 HISTORY_GAP_S = 3e-9
@@ -168,7 +173,7 @@ def ramp(slew_ns):
     return slew_ns * 1e-9 / (SLEW_HIGH - SLEW_LOW)
 
 
-def row_deck(cell, corner, arc, edge, slew_ns, loads_pf, name):
+def row_deck(cell, corner, arc, edge, slew_ns, loads_pf, name, window=1):
     """One table row: a copy of the cell per side state, history and load, all driven by one input ramp.
 
     A copy with history sees the opposite input edge first, HISTORY_GAP_S
@@ -181,7 +186,7 @@ def row_deck(cell, corner, arc, edge, slew_ns, loads_pf, name):
     full = ramp(slew_ns)
     first = ramp(HISTORY_SLEW_NS)
     start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-    settle = SETTLE_S + SETTLE_S_PER_F * max(loads_pf) * 1e-12
+    settle = (SETTLE_S + SETTLE_S_PER_F * max(loads_pf) * 1e-12) * window
     edge_at = RAMP_START_S + first + HISTORY_GAP_S
     stop = edge_at + full + settle
     histories = [number for number, load in enumerate(loads_pf)
@@ -213,32 +218,45 @@ def row_deck(cell, corner, arc, edge, slew_ns, loads_pf, name):
                     f".meas tran low{copy} when v(y{copy})={vdd * SLEW_LOW:g} td={edge_at:.6g} cross=1",
                     f".meas tran high{copy} when v(y{copy})={vdd * SLEW_HIGH:g} td={edge_at:.6g} cross=1",
                     f".meas tran charge{copy} integ i(vdd{copy}) from={edge_at:.6g} to={stop:.6g}",
-                    f".meas tran before{copy} find i(vdd{copy}) at={edge_at:.6g}",
-                    f".meas tran after{copy} find i(vdd{copy}) at={stop - SETTLE_S / 4:.6g}",
+                    f".meas tran initial{copy} find v(y{copy}) at={edge_at:.6g}",
+                    f".meas tran final{copy} find v(y{copy}) at={stop:.6g}",
                 ]
-                measures += [f"{kind}{copy}" for kind in ("half", "low", "high", "charge", "before", "after")]
-                copies.append((load_number, copy))
-    lines += [OPTIONS, f".tran {step:.3g} {stop:.6g} 0 {step:.3g}"]
+                measures += [f"{kind}{copy}" for kind in ("half", "low", "high", "charge", "initial", "final")]
+                copies.append((side_number, load_number, copy))
+
+    # run one step past the window, so that the output can be read at its end
+    lines += [OPTIONS, f".tran {step:.3g} {stop + step:.6g} 0 {step:.3g}"]
     return lines, measures, copies, edge_at, stop
 
 
-def row_values(results, copies, loads_pf, edge_out, edge_at, slew_ns, vdd, stop):
-    """Delay, transition and internal energy of each load, from the copy with the longest delay."""
+def unsettled(results, copies, edge_out, vdd):
+    """Copies whose output is not within SETTLED_SHARE of its rail at the end of the window."""
+    rail = vdd if edge_out == "rise" else 0.0
+    return [copy for _, _, copy in copies if abs(results[f"final{copy}"] - rail) > SETTLED_SHARE * vdd]
+
+
+def row_values(results, copies, loads_pf, edge_out, edge_at, slew_ns, vdd, stop, leakages):
+    """Delay, transition and internal energy of each load, from the copy with the longest delay.
+
+    leakages holds, for each side state, the settled supply power (W) in the
+    input state before the edge and in the one after it.
+    """
     middle = edge_at + ramp(slew_ns) / 2
     rows = {"delay": [], "transition": [], "energy": []}
     for load_number, load in enumerate(loads_pf):
         best = None
-        for number, copy in copies:
+        for side_number, number, copy in copies:
             if number != load_number:
                 continue
             delay = results[f"half{copy}"] - middle
             transition = abs(results[f"high{copy}"] - results[f"low{copy}"])
 
-            # subtract leakage before and after the output's edge, and the load's C V^2 where the supply charges it
+            # subtract settled leakage before and after the output's edge, and the charge the supply put on the load
+            before, after = leakages[side_number]
             supplied = -vdd * results[f"charge{copy}"]
-            leakage = -vdd * (results[f"before{copy}"] * (results[f"half{copy}"] - edge_at)
-                              + results[f"after{copy}"] * (stop - results[f"half{copy}"]))
-            energy = supplied - leakage - (load * 1e-12 * vdd * vdd if edge_out == "rise" else 0.0)
+            leakage = before * (results[f"half{copy}"] - edge_at) + after * (stop - results[f"half{copy}"])
+            swing = results[f"final{copy}"] - results[f"initial{copy}"]
+            energy = supplied - leakage - (load * 1e-12 * swing * vdd if edge_out == "rise" else 0.0)
             if best is None or delay > best[0]:
                 best = (delay, transition, energy)
         for key, number in zip(("delay", "transition", "energy"), best):
@@ -249,22 +267,49 @@ def row_values(results, copies, loads_pf, edge_out, edge_at, slew_ns, vdd, stop)
     return rows
 
 
-def tables(cell, corner, runs, slews_ns, loads_pf):
+def side_leakages(cell, arc, edge, leakage_pw):
+    """Settled supply power (W) of each side state with the input before and after its edge."""
+    found = []
+    for side in arc.sides:
+        levels = [{pin: (side | {arc.pin: level})[pin] for pin in cell.inputs} for level in
+                  ((0, 1) if edge == "rise" else (1, 0))]
+        found.append(tuple(leakage_pw[when(state)] * 1e-12 for state in levels))
+    return found
+
+
+def tables(cell, corner, runs, slews_ns, loads_pf, leakage_pw):
     """cell_rise, cell_fall, transitions and internal power of every arc."""
-    decks, plans = [], []
+    plans = {}
     for arc in arcs(cell):
         for edge in ("rise", "fall"):
             out = edge if arc.sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
             for index, slew in enumerate(slews_ns):
-                name = f"{arc.pin}_{edge}_{index}"
-                lines, measures, copies, edge_at, stop = row_deck(cell, corner, arc, edge, slew, loads_pf, name)
-                decks.append((name, lines, measures))
-                plans.append((arc, out, index, slew, name, copies, edge_at, stop))
-    results = runs.run(decks)
+                plans[f"{arc.pin}_{edge}_{index}"] = (arc, edge, out, index, slew)
+
+    # run every row, then again with a longer window each row whose outputs have not settled
+    results, windows, waiting = {}, {}, list(plans)
+    for window in (2 ** count for count in range(WINDOWS)):
+        decks = []
+        for name in waiting:
+            arc, edge, out, index, slew = plans[name]
+            lines, measures, copies, edge_at, stop = row_deck(cell, corner, arc, edge, slew, loads_pf, name, window)
+            decks.append((name, lines, measures))
+            windows[name] = (copies, edge_at, stop)
+        results |= runs.run(decks)
+        waiting = [name for name in waiting if unsettled(results[name], windows[name][0], plans[name][2], corner.vdd)]
+        if not waiting:
+            break
+        print(f"char: {len(waiting)} rows of {cell.name} not settled in window x{window}: {', '.join(waiting)}",
+              flush=True)
+    if waiting:
+        raise CharError(f"the output of row {waiting[0]} is not within {SETTLED_SHARE:.0%} of its rail after "
+                        f"{WINDOWS} windows, the last {windows[waiting[0]][2] * 1e9:.3g} ns long")
 
     timing = {}
-    for arc, out, index, slew, name, copies, edge_at, stop in plans:
-        rows = row_values(results[name], copies, loads_pf, out, edge_at, slew, corner.vdd, stop)
+    for name, (arc, edge, out, index, slew) in plans.items():
+        copies, edge_at, stop = windows[name]
+        rows = row_values(results[name], copies, loads_pf, out, edge_at, slew, corner.vdd, stop,
+                          side_leakages(cell, arc, edge, leakage_pw))
         entry = timing.setdefault(arc.pin, {"related_pin": arc.pin, "timing_sense": arc.sense,
                                             "cell_rise": [None] * len(slews_ns), "cell_fall": [None] * len(slews_ns),
                                             "rise_transition": [None] * len(slews_ns),

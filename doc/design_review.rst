@@ -446,7 +446,7 @@ The hardening deck could not run on sg13g2_stdcell under the architecture's rule
 Review of the characteriser work order
 --------------------------------------
 
-The shared design review's findings 25 to 29 concern the characteriser, the datasheets, the report repair and dice_latch_1, and every one is covered here.
+The shared design review's findings 25 to 29 concern the characteriser, the datasheets, the report repair and dice_latch_1, and every one is covered here. Rows C1 and C2 are faults of the characteriser found later.
 
 .. list-table::
    :header-rows: 1
@@ -474,14 +474,20 @@ The shared design review's findings 25 to 29 concern the characteriser, the data
      - Added grid points were asked for on a comparison that kind cells do not make.
      - The between-points comparison of the arcs check is made for kind models only, so signoff/clerva.toml could never show where points are needed.
      - low
-     - The points were found with signoff/kitref.toml (kind models) on the kit counterparts and added to both libraries: input transitions 0.2517 and 0.4851 ns and loads 0.0066 and 0.0122 pF. Our own tables are judged between points by benches/between.py (row B1).
+     - The points were found with signoff/kitref.toml (kind models) on the kit counterparts and added to both libraries: input transitions 0.2517 and 0.4851 ns and loads 0.0066 and 0.0122 pF. Our own tables are judged between points by benches/between.py (row C1).
      - `signoff run signoff/kitref.toml` in `make test` and CI: arcs 128 of 128 with the added points, against 123 of 128 on the kit's 7 x 7 grid.
-   * - B1
+   * - C1
      - Our tables went unchecked between grid entries.
      - nor3_sym_1 A cell_rise, 1.885 ns, 3.8 fF: 176.8 ps against 192.6 ps.
      - high
      - Loads 0.0038 pF, transitions 0.0576 and 1.885 ns.
      - between_points rows; tests/test_between.py.
+   * - C2
+     - Energy at 0.3 pF took a charging current as leakage.
+     - nor3_sym_1 A, slow_1p08V_125C, 0.0966 ns, 0.3 pF: -24.2 fJ against 3.1 fJ settled.
+     - high
+     - Windows run until outputs settle; leakage from settled states.
+     - tests/test_char_energy.py.
    * - 25
      - Inner-node labels would stop the LEF and fail the template row.
      - Labels X1 to X4 and CLK_B1 to CLK_BB2 on the pin label layer (8/25): the LEF writer stops on a label with no pin shape, and one such label on a copy of nand3_sym_1 took the template bench from 0 to 1 finding.

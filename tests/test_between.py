@@ -5,13 +5,12 @@ import importlib.util
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from benches import between, gate
-from benches.gate import GateError, spiceinit
+from benches.gate import GateError
 from benches.ratio.fit import kit_files
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -125,7 +124,8 @@ def test_slowest_side_state_is_taken(slower):
     for side in (0, 1):
         copy = f"{side}_0"
         results |= {f"output_threshold_pct{copy}": 1e-9 + delays[side],
-                    f"slew_lower_threshold_pct{copy}": 1e-9, f"slew_upper_threshold_pct{copy}": 1e-9 + transitions[side],
+                    f"slew_lower_threshold_pct{copy}": 1e-9,
+                    f"slew_upper_threshold_pct{copy}": 1e-9 + transitions[side],
                     f"final{copy}": VDD}
     found = between.measured(results, [(0, "0_0"), (0, "1_0")], [0.01], 1e-9, VDD, VDD, "case")
     assert found == [(pytest.approx(delays[slower]), pytest.approx(transitions[slower]))]
@@ -251,8 +251,8 @@ def test_failed_measure_cannot_run(tmp_path, capsys, monkeypatch):
 
 def reference(folder, model):
     half, full = VDD / 2, REFERENCE_SLEW_NS * 1e-9 / 0.6
-    fall_at, rise_at, stop = 1e-9, 4e-9, 7e-9
-    deck = "\n".join([
+    fall_at, rise_at = 1e-9, 4e-9
+    lines = [
         "Reference of inverter_skew_1",
         f".lib '{model}' mos_tt",
         f".include '{INVERTER}'",
@@ -266,14 +266,9 @@ def reference(folder, model):
         f".meas tran cell_fall trig v(a) val={half:g} rise=1 targ v(y) val={half:g} fall=1",
         f".meas tran rise_transition trig v(y) val={0.2 * VDD:g} rise=1 targ v(y) val={0.8 * VDD:g} rise=1",
         f".meas tran fall_transition trig v(y) val={0.8 * VDD:g} fall=1 targ v(y) val={0.2 * VDD:g} fall=1",
-        ".end", ""])
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(spiceinit()) + "\n")
-    (folder / "reference.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "reference.sp"], cwd=folder, capture_output=True, text=True)
-    values = {name: number * 1e9 for name, number in gate.read_measures(result.stdout).items()}
-    assert result.returncode == 0 and len(values) >= 4, f"reference deck failed in {folder}"
-    return values
+    ]
+    values = gate.simulate(folder, "reference", lines, list(cases.PLANES))
+    return {name: number * 1e9 for name, number in values.items()}
 
 
 def test_against_a_plain_deck(tmp_path, capsys, monkeypatch):

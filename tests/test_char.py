@@ -116,7 +116,8 @@ def reference_delays(corner, folder):
 
 def test_delays_match_plain_deck(typical, inverter, tmp_path):
     print(f"characterising {INVERTER} at {TYPICAL}, {SLEW_NS} ns slew and {LOAD_PF} pF load", flush=True)
-    timing = tables(inverter, typical, Runs(tmp_path / "char", JOBS), [SLEW_NS], [LOAD_PF])["A"]
+    timing = tables(inverter, typical, Runs(tmp_path / "char", JOBS), [SLEW_NS], [LOAD_PF],
+                    {"!A": 0.0, "A": 0.0})["A"]
     table_rise, table_fall = timing["cell_rise"][0][0], timing["cell_fall"][0][0]
     print(f"  table: cell_rise {table_rise:.4f} ns, cell_fall {table_fall:.4f} ns")
 

@@ -69,13 +69,13 @@ Energy per output transition is read from rise_power and fall_power at the same 
 
 | Corner | Load (fF) | Output | Input | Energy (fJ) | Kit input | Kit energy (fJ) |
 | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | (a) 12.58 | rise | C | 5.823 | C | 7.694 |
+| typ_1p20V_25C | (a) 12.58 | rise | C | 5.900 | C | 7.770 |
 | typ_1p20V_25C | (a) 12.58 | fall | B | 0.332 | B | 0.675 |
-| typ_1p20V_25C | (b) 10.00 | rise | C | 5.817 | C | 7.688 |
+| typ_1p20V_25C | (b) 10.00 | rise | C | 5.893 | C | 7.764 |
 | typ_1p20V_25C | (b) 10.00 | fall | B | 0.319 | B | 0.647 |
-| slow_1p08V_125C | (a) 12.09 | rise | C | 4.675 | C | 6.136 |
+| slow_1p08V_125C | (a) 12.09 | rise | C | 4.756 | C | 6.217 |
 | slow_1p08V_125C | (a) 12.09 | fall | B | 0.368 | B | 0.772 |
-| slow_1p08V_125C | (b) 10.00 | rise | C | 4.667 | C | 6.131 |
+| slow_1p08V_125C | (b) 10.00 | rise | C | 4.749 | C | 6.212 |
 | slow_1p08V_125C | (b) 10.00 | fall | B | 0.361 | B | 0.754 |
 
 Leakage is in pW over every input state. cell_leakage_power is the mean of the states.

@@ -70,13 +70,13 @@ Energy per output transition is read from rise_power and fall_power at the same 
 | Corner | Load (fF) | Output | Input | Energy (fJ) | Kit input | Kit energy (fJ) |
 | --- | --- | --- | --- | --- | --- | --- |
 | typ_1p20V_25C | (a) 12.46 | rise | C | 6.130 | A | 8.432 |
-| typ_1p20V_25C | (a) 12.46 | fall | C | 0.484 | A | 0.414 |
+| typ_1p20V_25C | (a) 12.46 | fall | C | 0.517 | A | 0.445 |
 | typ_1p20V_25C | (b) 10.00 | rise | C | 6.125 | A | 8.410 |
-| typ_1p20V_25C | (b) 10.00 | fall | C | 0.476 | A | 0.402 |
+| typ_1p20V_25C | (b) 10.00 | fall | C | 0.509 | A | 0.432 |
 | slow_1p08V_125C | (a) 11.97 | rise | C | 4.766 | A | 6.703 |
-| slow_1p08V_125C | (a) 11.97 | fall | C | 0.631 | A | 0.572 |
-| slow_1p08V_125C | (b) 10.00 | rise | C | 4.761 | A | 6.687 |
-| slow_1p08V_125C | (b) 10.00 | fall | C | 0.627 | A | 0.564 |
+| slow_1p08V_125C | (a) 11.97 | fall | C | 0.670 | A | 0.607 |
+| slow_1p08V_125C | (b) 10.00 | rise | C | 4.762 | A | 6.687 |
+| slow_1p08V_125C | (b) 10.00 | fall | C | 0.665 | A | 0.600 |
 
 Leakage is in pW over every input state. cell_leakage_power is the mean of the states.
 
