@@ -1,7 +1,6 @@
 # Liberty between its grid points
 
 import argparse
-import bisect
 import csv
 import math
 import os
@@ -17,6 +16,7 @@ from liberty.types import EscapedString
 
 from benches import gate
 from benches.gate import GateError
+from char.datasheet import DatasheetError, interpolate
 
 LIBERTY = "lib/clerva_{corner}.lib"
 
@@ -85,18 +85,10 @@ def midpoints(index):
 
 def bilinear(table, slew, load):
     """A table's value as a timer reads it inside its index range."""
-    def bracket(index, point, what):
-        if not index[0] <= point <= index[-1]:
-            raise GateError(f"{what} {point:g} lies outside the table's index {index[0]:g} to {index[-1]:g}")
-        upper = min(max(bisect.bisect_right(index, point), 1), len(index) - 1)
-        low, high = index[upper - 1], index[upper]
-        return upper - 1, (point - low) / (high - low)
-
-    row, across = bracket(table.slews, slew, "input transition")
-    column, down = bracket(table.loads, load, "load")
-    corner = [[table.values[row + i][column + j] for j in (0, 1)] for i in (0, 1)]
-    return ((1 - across) * ((1 - down) * corner[0][0] + down * corner[0][1])
-            + across * ((1 - down) * corner[1][0] + down * corner[1][1]))
+    try:
+        return interpolate(table.slews, table.loads, table.values, slew, load)
+    except DatasheetError as error:
+        raise GateError(str(error)) from None
 
 
 def plan(slews, loads, grid=False):
